@@ -1,0 +1,228 @@
+Design review
+=============
+
+The design review of the first release raised nine findings against okelay
+architecture before any layout was drawn. The table below gives each finding
+with the test or run that covers it, and it is kept up to date as the steps of
+okelay architecture, section Order of work, land. The project is at step 1
+(technology, grids and templates, and the switch quad through sign-off), so
+most of the covering tests belong to later steps. Every open item is held in
+the pending list under the ``okelay:`` key named in its row, and you can follow
+it there until its step closes it.
+
+At this step the following checks exist. ``tests/test_ron.py`` measures the
+on-resistance spread of the switch quad, and ``tests/test_switch_sizing.py``
+compares the hand calculation of Ron with a simulation. ``make check`` runs the
+unit tests and the signoff configurations ``signoff/primitives.toml`` and
+``signoff/rx_mixer_ci.toml``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 9 6 30 28 24 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Gain reference
+     - high
+     - The specification measures gain at the RF pins, while the first gain
+       formula referred it to the source EMF. At tt with four 20/0.13 um
+       switches, 2 kohm and 0.6 pF per side and an ideal LO, the gain is
+       -4.28 dB against the EMF and -2.77 dB against the pins, because the IF
+       capacitor loads the RF port at the LO sidebands (Zin about
+       171 - j147 ohm per side). A model built on -4.3 dB misses the bench by
+       about 1.5 dB, which is beyond the 1 dB acceptance.
+     - The sizing module and the numpy gain model compute the pin-referred
+       gain from Rs, Ron and the load impedance at every odd LO sideband,
+       driven by the measured gate waveforms. The EMF figure is printed
+       beside it for reference, and no test treats -3.92 dB as a ceiling
+       (okelay architecture, section Sizing and budgets).
+     - A unit test of the gain model against the closed form for a resistive
+       load (step 2), and the comparison of the model with the FFT gain at tt
+       within 1 dB on the extracted block (step 4). The Ron that enters the
+       model is already compared with a simulation by
+       ``tests/test_switch_sizing.py``.
+     - Open. Pending as ``okelay:gain_model``.
+   * - 2
+     - IIP3 slope
+     - high
+     - The IM3 slope of this mixer is about 2.5, not 3, because source and
+       drain sit at 0 V and the conducting terminal flips with the signal.
+       Extrapolation at -30, -20 and -10 dBm per tone gives +21.1, +23.9 and
+       +26.1 dBm, which are 2.2 to 3.6 dB apart. A rule that reports IIP3
+       only where two levels agree within 1 dB would withhold a figure 16 dB
+       above the limit.
+     - The conversion bench prints ``iip3_dbm`` from each of its two levels,
+       and both are judged. The measured slope is printed as a figure of its
+       own (``im3_slope``). The iip3 row of the specification states this.
+     - A unit test of the IIP3 code on a synthetic cubic with a known
+       intercept, which lands with the spectrum measurement in step 2. The
+       conversion bench then runs at three corners once the block exists.
+     - Open. Pending as ``okelay:spectrum``.
+   * - 3
+     - Offset and duty budget
+     - high
+     - The kit gives every device instance an absolute length sigma of 2 nm,
+       which does not shrink with area. At L = 0.13 um a 75 uA pair moves
+       2.1 mV per 2 nm, so its offset sigma is at least 2.9 mV at any width.
+       A 40-sample run at W = 10 um gave a sigma of 5.1 mV and a worst sample
+       of 11.6 mV, which is 3.7 % of duty at 100 mV input. The first plan
+       also ruled out duty correction for the sake of the planted PMOS fault.
+     - The offset-critical stages of the limiter use L of 0.35 um or more,
+       with W L taken from the kit's delvto and dl terms, and the sizing
+       module prints that budget. A DC offset-cancelling loop around the
+       resistively loaded stages is allowed. Any correction the design needs
+       is added on its merits, and a planted fault that it hides is listed
+       as a miss.
+     - The sizing printout against a schematic Monte Carlo of the input
+       pair, and the limiter bench in Monte Carlo (step 3).
+     - Open. Pending as ``okelay:lo_limiter``.
+   * - 4
+     - Isolation margin
+     - medium
+     - Random length mismatch of the 0.13 um switches gives about 0.37 fC of
+       differential gate charge sigma, against 7.6 fC removed by the
+       half-width fault. The worst of 40 samples lands near 47 to 49 dB, not
+       above 70 dB. About 1.2 fF of unmatched coupling from the LO drive nets
+       into IFP and IFN (6 to 15 um of unmatched parallel Metal2) then takes
+       every sample below 40 dB.
+     - LOP_D and LON_D are routed as mirror images about the axis of the
+       quad and shielded with VSS, so that each IF net sees both phases
+       equally. The unmatched LO-to-IF coupling in the extracted netlist is
+       budgeted at 1 fF and held by an own check.
+     - The own check of extracted coupling capacitance with a case just past
+       1 fF, the isolation Monte Carlo and the half-width fault (step 4).
+     - Open. Pending as ``okelay:lo_coupling_check``.
+   * - 5
+     - CI time
+     - medium
+     - One 220 ns transient of the four switches alone took 12.4 s. An
+       extracted block of about 100 device instances takes minutes for each
+       run, so the short form needs 80 to 95 core-minutes before noise. A
+       noise figure within 1 dB from transient noise needs a record of
+       several microseconds. If ``make`` ran signoff and every fault's build
+       called ``make``, the short form would run several times over.
+     - ``make build`` only builds, and it is what ``make check`` and the
+       build line of every fault call. ``make check`` runs the unit tests and
+       every signoff configuration. One extracted conversion run is timed
+       first and the benches are sized from that figure. The CI noise bench
+       averages over a wide flat band and prints its own statistical error,
+       the long transient-noise agreement test runs in the full form, and
+       the stretch rows run at tt only in the short form.
+     - The CI time of the switch-quad step, recorded with the run that made
+       it in the okelay README, section CI. The timing of one extracted
+       conversion run (step 4).
+     - Partly done. The build split and the recorded CI time are in place.
+       The conversion run timing is pending as
+       ``okelay:conversion_timing``.
+   * - 6
+     - Datasheet input
+     - medium
+     - ``signoff run`` empties its folder and CI runs only the short form, so
+       the full form's ``spec/values.csv`` never exists on a clean checkout.
+       The datasheet would then fail, or be built from the short form and
+       differ from the committed one.
+     - ``make signoff-full`` copies the table of the full run into a
+       committed file that names the run. The datasheet is built only from
+       that file and fails when it is absent.
+     - A datasheet test with the file missing and with it garbled, and a
+       ``[[rebuilt]]`` entry on the datasheet (step 8).
+     - Open. Pending as ``okelay:datasheet``.
+   * - 7
+     - Extraction fallback
+     - medium
+     - Where klayout-pex fails on a cell, the first plan left that cell on
+       Magic's netlist alone. The net-by-net comparison then had no second
+       netlist and would be skipped without notice, although the requirement
+       asks for the project's own klayout.db extractor in that case.
+     - The fallback is the project's own klayout.db extractor, with its
+       area, fringe and sheet coefficients stated in one table and tested
+       against a hand calculation. The comparison fails, or lists a miss,
+       when either netlist is missing.
+     - An extractor test on a plate and a wire of known size, and the
+       comparison test with a missing netlist (step 6).
+     - Open. Pending as ``okelay:own_extraction``.
+   * - 8
+     - IF load pole
+     - medium
+     - The IF node is driven through the on switches from the source, so its
+       pole is set by Rs + Ron (about 83 ohm) and 0.6 pF, near 3 GHz, and
+       not by 2 kohm and 0.6 pF. The gain is flat within 0.1 dB up to half
+       the LO frequency, and the bandwidth bench finds no -3 dB point. The
+       sum product at 2.01 GHz is only 1.6 dB below the IF.
+     - The bandwidth bench prints the highest swept IF as a lower bound
+       where no crossing exists, and the if_bandwidth row of the
+       specification states this. The sizing module sizes the IF capacitor
+       against Rs + Ron where the sum product must be filtered.
+     - A unit test of the bandwidth code with and without a crossing, and
+       the bandwidth bench (step 7). The IF capacitor is sized with the ring
+       mixer in step 2.
+     - Open. Pending as ``okelay:bandwidth_bench`` and
+       ``okelay:ring_mixer_sizing``.
+   * - 9
+     - Tone plan
+     - low
+     - With a 200 ns window and IF tones at 10 and 15 MHz, 2f1 - f2 = 5 MHz
+       is also f2 - f1, and 2f2 - f1 = 20 MHz is also 2f1. Second-order
+       products from layout imbalance therefore sit on the IM3 bins.
+     - Tones are chosen so that no IM3 bin holds a second-order product, for
+       example a 400 ns window with IF tones at 10 and 12.5 MHz (IM3 at 7.5
+       and 15 MHz).
+     - A unit test of the tone planner that rejects a colliding plan
+       (step 2).
+     - Open. Pending as ``okelay:spectrum``.
+
+Cases from a second review
+--------------------------
+
+Two further cases were found after the findings above, and each one adds a
+rule to a later step. Nothing has been simulated for either case, because the
+block and its benches do not exist at this step. The figures are the
+arithmetic of the case itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 36 30 16
+
+   * - Case
+     - Title
+     - Failing case
+     - Rule
+     - State
+   * - 1
+     - The isolation bench can pass before the RF coupling capacitors have
+       charged
+     - An unmatched 1 fF from LOP_D to IFP carries 1.2 fC per LO cycle into
+       RFP and out of RFN, which is 1.2 uA. The source coupling capacitors
+       block DC, so the RF pins drift apart until the load carries that
+       current. With 2 kohm and a commutated 0.6 pF per side (about 690 ohm
+       differential) the drift ends near 0.83 mV, which the switches chop
+       into about 1 mV at 1 GHz on IF. That is 40 dB before mismatch and
+       about 37 dB with it. A run that starts from the operating point sees
+       only the direct 0.4 mV (about 48 dB). With 10 nF coupling capacitors
+       the drift takes about 3.5 us.
+     - The isolation bench (step 4) states the value of its RF coupling
+       capacitors. Isolation is measured only after the differential DC
+       voltage between RFP and RFN has settled, or is taken from its solved
+       steady value. The run fails while that voltage still drifts.
+     - Not built yet. Pending as ``okelay:isolation_settling``.
+   * - 2
+     - Sign-off may use a netlist with half the parasitics
+     - The rule that the project's netlist must hold at least half of
+       Magic's capacitance (okelay architecture, section Extraction) lets it
+       hold 0.7 fF of LO-to-IF coupling where Magic finds 1.4 fF. Isolation
+       then reads 43 dB instead of 37 dB. A test on total capacitance cannot
+       protect a row that depends on 1 fF.
+     - In step 6, every binding row of the specification and the 1 fF LO
+       coupling check must pass on Magic's netlist and on the project's.
+       Where Magic's netlist cannot be simulated, a ``tool:`` row stays
+       open.
+     - Not built yet. Pending as ``okelay:both_extractions``.

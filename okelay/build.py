@@ -1,0 +1,44 @@
+"""Build every layout and netlist"""
+
+import argparse
+import os
+import sys
+
+from .layout import gds
+from .primitives import switch_quad
+
+CELLS = {
+    "switch_quad_small": (switch_quad, switch_quad.SMALL),
+    "switch_quad_large": (switch_quad, switch_quad.LARGE),
+}
+
+
+def build(name, folder):
+    """Write one cell's GDS and SPICE into the build folder."""
+    module, params = CELLS[name]
+    cell = module.layout(name, params)
+    gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
+    os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
+    path = os.path.join(folder, "spice", f"{name}.spice")
+    with open(path + ".partial", "w") as handle:
+        handle.write(module.netlist(name, params))
+    os.replace(path + ".partial", path)
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            print(f"build: no cell named {name}", file=sys.stderr)
+            return 2
+        print(f"build: {name}", flush=True)
+        build(name, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""GDS export through klayout.db"""
+
+import os
+
+from ..tech import layers, pcells
+
+
+def _layer(layout, name, purpose):
+    number, datatype = layers.gds_layer(name, purpose)
+    return layout.layer(number, datatype)
+
+
+def _write_cell(layout, cell, done):
+    import klayout.db as db
+
+    if cell.name in done:
+        return done[cell.name]
+    target = layout.create_cell(cell.name)
+    done[cell.name] = target
+
+    # Place kit PCells as SG13_dev variants
+    library = pcells.library()
+    for cellname, params, (x, y), _ in cell.instances:
+        variant = layout.add_pcell_variant(library, library.layout().pcell_id(cellname), params)
+        target.insert(db.CellInstArray(variant, db.Trans(x, y)))
+
+    # Copy rectangles, pins and labels
+    for shape in cell.design.rects.values():
+        (x0, y0), (x1, y1) = (int(v) for v in shape.xy[0]), (int(v) for v in shape.xy[1])
+        target.shapes(_layer(layout, shape.layer[0], "drawing")).insert(db.Box(x0, y0, x1, y1))
+    for name, metal, ((x0, y0), (x1, y1)) in cell.labels:
+        target.shapes(_layer(layout, metal, "pin")).insert(db.Box(x0, y0, x1, y1))
+        centre = db.Trans((x0 + x1) // 2, (y0 + y1) // 2)
+        for purpose in ("pin", "text"):
+            target.shapes(_layer(layout, metal, purpose)).insert(db.Text(name, centre))
+
+    # Place subcells
+    for sub, (x, y) in cell.subcells:
+        child = _write_cell(layout, sub, done)
+        target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+    return target
+
+
+def write(cell, path):
+    """Write a cell and everything under it to GDS, keeping what was there until it is done."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = _write_cell(layout, cell, {})
+
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    temporary = path + ".partial"
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(temporary, options)
+    os.replace(temporary, path)
+    return top.bbox()

@@ -1,0 +1,164 @@
+"""Grid API on a laygo2 design"""
+
+import math
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.grid import OneDimGrid, PlacementGrid
+from laygo2.object.physical import Pin, Rect
+
+from ..tech import layers, pcells
+from ..tech.rules import GRID, rule, snap
+
+
+class LayoutError(ValueError):
+    """A shape that the generator cannot draw legally."""
+
+
+def placement_grid(name, pitch_x, pitch_y):
+    """Return a laygo2 placement grid of the device pitch, on the 5 nm grid."""
+    if pitch_x % GRID or pitch_y % GRID:
+        raise LayoutError(f"placement pitch {pitch_x} by {pitch_y} nm is off the {GRID} nm grid")
+    return PlacementGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0]))
+
+
+class Tracks:
+    """Routing tracks of one metal, at width plus space of the kit's rules."""
+
+    def __init__(self, metal, width=None, space=None, origin=0):
+        base = "M1" if metal == "Metal1" else "Mn"
+        self.metal = metal
+        self.width = width or rule(f"{base}.a")
+        wide = self.width > (300 if metal == "Metal1" else 390)
+        self.space = space or rule(f"{base}.e" if wide else f"{base}.b")
+        self.pitch = snap(self.width + self.space)
+        self.origin = origin
+
+    def centre(self, index):
+        return self.origin + index * self.pitch
+
+    def span(self, index):
+        low = self.centre(index) - self.width // 2
+        return low, low + self.width
+
+
+class Cell:
+    """One generated cell: a laygo2 design plus the PCell parameters it places."""
+
+    def __init__(self, name):
+        self.name = name
+        self.design = Design(name=name, libname="okelay")
+        self.instances = []
+        self.subcells = []
+        self.labels = []
+        self._count = 0
+
+    def _name(self, prefix):
+        self._count += 1
+        return f"{prefix}{self._count}"
+
+    # Placement
+
+    def place(self, cellname, params, grid, mn, name=None):
+        """Place a kit PCell with its origin on a grid point."""
+        template = pcells.template(cellname)
+        instance = template.generate(name=name or self._name("I"), params=params)
+        self.design.place(instance, grid, mn)
+        drawn = pcells.draw(cellname, params)
+        self.instances.append((cellname, dict(params), tuple(int(v) for v in instance.xy), drawn))
+        return tuple(int(v) for v in instance.xy), drawn
+
+    def place_at(self, cellname, params, xy, name=None):
+        """Place a kit PCell with its origin at a point on the 5 nm grid."""
+        x, y = xy
+        if x % GRID or y % GRID:
+            raise LayoutError(f"{cellname} at {xy} is off the {GRID} nm grid")
+        grid = placement_grid("at", GRID, GRID)
+        return self.place(cellname, params, grid, [x // GRID, y // GRID], name=name)
+
+    def add_cell(self, cell, xy):
+        """Place another generated cell."""
+        self.subcells.append((cell, tuple(xy)))
+
+    # Shapes
+
+    def rect(self, layer, box, net=None):
+        """Draw a rectangle on a drawing layer."""
+        (x0, y0), (x1, y1) = box
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} rectangle {box}")
+        for value in (x0, y0, x1, y1):
+            if value % GRID:
+                raise LayoutError(f"{layer} rectangle {box} is off the {GRID} nm grid")
+        shape = Rect(xy=np.array(box), layer=[layer, "drawing"], name=self._name("R"), netname=net)
+        self.design.append(shape)
+        return shape
+
+    def via(self, via_layer, box, net=None):
+        """Fill a box with a via array and cover it on both metals."""
+        lower, upper = layers.VIAS[via_layer]
+        size = rule("V1.a" if via_layer == "Via1" else "Vn.a")
+        enclosure = rule("V1.c1" if via_layer == "Via1" else "Vn.c1")
+        (x0, y0), (x1, y1) = box
+        columns, rows = self._fit(x1 - x0 - 2 * enclosure, size, via_layer, None), None
+        rows = self._fit(y1 - y0 - 2 * enclosure, size, via_layer, None)
+        space = self._space(via_layer, columns, rows)
+        columns = self._fit(x1 - x0 - 2 * enclosure, size, via_layer, space)
+        rows = self._fit(y1 - y0 - 2 * enclosure, size, via_layer, space)
+        if columns < 1 or rows < 1:
+            raise LayoutError(f"{via_layer} does not fit in {box}")
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        left = x0 + snap((x1 - x0 - width) / 2 - GRID / 2)
+        bottom = y0 + snap((y1 - y0 - height) / 2 - GRID / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.rect(via_layer, ((x, y), (x + size, y + size)), net)
+        self.rect(lower, box, net)
+        self.rect(upper, box, net)
+        return columns * rows
+
+    @staticmethod
+    def _space(via_layer, columns, rows):
+        base = "V1" if via_layer == "Via1" else "Vn"
+        if columns > 3 and rows > 3:
+            return rule(f"{base}.b1")
+        return rule(f"{base}.b")
+
+    @staticmethod
+    def _fit(length, size, via_layer, space):
+        base = "V1" if via_layer == "Via1" else "Vn"
+        space = space or rule(f"{base}.b")
+        return max(0, math.floor((length + space) / (size + space)))
+
+    def pin(self, name, metal, box):
+        """Label a port on metal, with a pin shape and text."""
+        shape = Pin(xy=np.array(box), layer=[metal, "pin"], netname=name, name=name)
+        self.design.append(shape)
+        self.rect(metal, box, name)
+        self.labels.append((name, metal, box))
+        return shape
+
+    # Queries
+
+    def bbox(self):
+        """Bounding box of every shape, instance and subcell, in nm."""
+        boxes = []
+        for shape in self.design.rects.values():
+            boxes.append(np.array(shape.xy))
+        for _, _, (x, y), drawn in self.instances:
+            (a, b), (c, d) = drawn.bbox
+            boxes.append(np.array([[a + x, b + y], [c + x, d + y]]))
+        for cell, (x, y) in self.subcells:
+            (a, b), (c, d) = cell.bbox()
+            boxes.append(np.array([[a + x, b + y], [c + x, d + y]]))
+        if not boxes:
+            raise LayoutError(f"cell {self.name} is empty")
+        stack = np.array(boxes)
+        return (tuple(int(v) for v in stack[:, 0, :].min(axis=0)),
+                tuple(int(v) for v in stack[:, 1, :].max(axis=0)))

@@ -1,0 +1,78 @@
+"""Switch quad Ron spread."""
+
+from __future__ import annotations
+
+import math
+import re
+import sys
+from pathlib import Path
+from typing import Iterable
+
+from okelay.measure import MeasureError
+
+SWITCHES = ("ron_m1", "ron_m2", "ron_m3", "ron_m4")
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|[+-]?(?:inf|nan)"
+LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
+
+
+def read(path: str | Path) -> dict[str, float]:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    # parse one switch per line
+    values: dict[str, float] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if match is None or match.group(1) not in SWITCHES:
+            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        name, field = match.groups()
+        if name in values:
+            raise MeasureError(f"{path}:{number}: duplicate {name}")
+        value = float(field)
+        if not math.isfinite(value) or value <= 0.0:
+            raise MeasureError(f"{path}:{number}: {name} = {field} is not a positive finite resistance")
+        values[name] = value
+
+    # check the quad is complete
+    missing = [name for name in SWITCHES if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: values[name] for name in SWITCHES}
+
+
+def spread_pct(resistances: Iterable[float]) -> float:
+    values = list(resistances)
+    if len(values) != len(SWITCHES):
+        raise MeasureError(f"expected {len(SWITCHES)} resistances, got {len(values)}")
+
+    # Sum with fsum so the spread comes out bit-identical in any order of the switches.
+    mean = math.fsum(values) / len(values)
+    return (max(values) - min(values)) / mean * 100.0
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) != 1:
+        print("usage: python -m okelay.measure.ron FILE", file=sys.stderr)
+        return 2
+
+    try:
+        values = read(args[0])
+    except MeasureError as error:
+        print(f"ron: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    print(f"ron_spread_pct = {spread_pct(values.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
