@@ -1,0 +1,82 @@
+# okelay
+
+okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
+
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the switch quad of the mixer is drawn and signed off at two sizes. The rest of the block stands open in `signoff/pending`.
+
+## Setting up
+
+You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff` on the PATH. Then two commands set up everything else and run the tests and sign-off:
+
+```
+bash .ci/install
+make check
+```
+
+`.ci/install` installs the Debian packages it needs and a Python 3.11 environment in `.venv` with klayout, laygo2 0.6.9, numpy and pytest from PyPI.
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not contain. It judges DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, and the specification's rows on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`, each with its reason.
+
+| Configuration | Judges | Limits |
+| --- | --- | --- |
+| `signoff/primitives.toml` | the primitive cells | `signoff/primitives.limits.toml` |
+| `signoff/rx_mixer_ci.toml` | the block, short form (three corners, 10 samples) | `signoff/rx_mixer_ci.limits.toml` |
+| `signoff/rx_mixer.toml` | the block, full form (seven corners, 40 samples) | `signoff/rx_mixer.limits.toml` |
+
+The limits files are copies of the locked specification and are never edited here.
+
+| Command | What it does |
+| --- | --- |
+| `make build` | writes every layout (`build/gds/`) and netlist (`build/spice/`), nothing else |
+| `make` | builds, then runs the block's short-form sign-off |
+| `make check` | builds, runs the unit tests and every short-form configuration, and fails if any of them fails |
+| `make signoff-full` | builds and runs the full form |
+
+## Cells
+
+| Cell | Contents | State |
+| --- | --- | --- |
+| `switch_quad_small` | four sg13_lv_nmos switches of 20 um by 0.13 um in 8 fingers, in a mirrored row with dummies, inside a ptap ring | DRC, LVS and extraction clean, Ron spread met |
+| `switch_quad_large` | the same at 40 um in 8 fingers of 5 um | DRC, LVS and extraction clean, Ron spread met |
+
+The switch quad is described in `doc/switch_quad.rst`, and the design review table of the plan is in `doc/design_review.rst`.
+
+## Layout flow
+
+Each kit device is an SG13_dev PCell. okelay loads the kit's PCell library into `klayout.db`, draws each parameter set once in a scratch layout, and wraps it as a laygo2 `ParameterizedInstanceTemplate` whose bounding box and pins come from that drawing. Instances are placed on a laygo2 `PlacementGrid` at the device pitch, on the 5 nm grid. Wires and vias are laygo2 rectangles in the same design, drawn on Metal1 to Metal4 tracks whose width and space follow the kit's rules (`okelay/tech/rules.py`), with via arrays sized to the enclosure and array-space rules. GDS is written by okelay through `klayout.db`, where each placed template becomes a PCell variant of SG13_dev. laygo2's own GDS writer needs gdspy and cannot place kit PCells, so it is not used.
+
+laygo2 holds the kit PCells as templates, so the fallback of running the grid API on `klayout.db` alone was not needed. Note that a laygo2 instance of a `ParameterizedInstanceTemplate` keeps only the size of its bounding box, not its offset from the origin, so the generators take the geometry of a device from the scratch drawing (`okelay.tech.pcells.draw`), not from the instance.
+
+The kit's PCells draw broken devices without complaint for some parameters. `okelay.tech.pcells` refuses them with an error that names the cause:
+
+| Parameter set | Why it is refused |
+| --- | --- |
+| MOS finger under 0.3 um that is no multiple of 10 nm | the PCell draws it without contacts |
+| rppd with an even `b` and `ps` of 0.4 um or more | the PCell draws the bends broken |
+| rppd segments closer than the width of one segment | the segments overlap |
+
+## Tests
+
+`make test` runs the unit tests. Tests that simulate use ngspice on one thread with the kit's models, and fail when ngspice or the kit is missing. Planted faults are patches in `tests/faults/`, each listed as a `[[fault]]` of the configuration whose check must catch it.
+
+| Fault | Must fail |
+| --- | --- |
+| `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
+
+## CI
+
+`.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
+
+Times measured on this project's development machine (8 cores), run of commit 87f3874 plus the CI files, on 2026-12-22:
+
+| Step | Time |
+| --- | --- |
+| DRC, both quads, kit deck | 9 s |
+| LVS, both quads | 1 s |
+| Extraction with resistance, both quads | 2 s |
+| Ron benches, seven corners each | 4 s |
+| Planted fault | 9 s |
+| `signoff run signoff/primitives.toml` whole | 17 s |
+| `.ci/run` whole, clean clone | see below |
