@@ -83,17 +83,17 @@ def test_post_script(tmp_path):
     (copy / "okelay" / "__init__.py").write_text("")
 
     for root, flags in ((ROOT, []), (copy, ["-S"])):
-        result = subprocess.run([sys.executable, *flags, "benches/ron_post.py"], cwd=root,
+        result = subprocess.run([sys.executable, *flags, "benches/post.py", "ron", "ron.txt"], cwd=root,
                                 env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-        print(f"ron_post.py in {root}: {result.stdout.splitlines()[-1:]} {result.stderr.strip()}")
+        print(f"post.py in {root}: {result.stdout.splitlines()[-1:]} {result.stderr.strip()}")
         assert result.returncode == 0
         assert float(result.stdout.splitlines()[-1].split(" = ")[1]) == pytest.approx(1.02, rel=1e-12)
 
 
 def test_post_script_fails_without_result(tmp_path):
     for env in ({}, {"SIGNOFF_DIR": str(tmp_path)}):
-        result = subprocess.run([sys.executable, "benches/ron_post.py"], cwd=ROOT, env=env,
+        result = subprocess.run([sys.executable, "benches/post.py", "ron", "ron.txt"], cwd=ROOT, env=env,
                                 capture_output=True, text=True)
-        print(f"ron_post.py with {env}: {result.stderr.strip()}")
+        print(f"post.py with {env}: {result.stderr.strip()}")
         assert result.returncode != 0
         assert result.stderr

@@ -50,6 +50,7 @@ def write(cell, path):
     layout.technology_name = "sg13g2"
     top = _write_cell(layout, cell, {})
 
+    path = str(path)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     temporary = path + ".partial"
     options = db.SaveLayoutOptions()

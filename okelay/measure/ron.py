@@ -3,41 +3,18 @@
 from __future__ import annotations
 
 import math
-import re
 import sys
 from pathlib import Path
 from typing import Iterable
 
 from okelay.measure import MeasureError
+from okelay.measure.records import read_positive
 
 SWITCHES = ("ron_m1", "ron_m2", "ron_m3", "ron_m4")
 
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?|[+-]?(?:inf|nan)"
-LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
-
 
 def read(path: str | Path) -> dict[str, float]:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    # parse one switch per line
-    values: dict[str, float] = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if match is None or match.group(1) not in SWITCHES:
-            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()!r}")
-        name, field = match.groups()
-        if name in values:
-            raise MeasureError(f"{path}:{number}: duplicate {name}")
-        value = float(field)
-        if not math.isfinite(value) or value <= 0.0:
-            raise MeasureError(f"{path}:{number}: {name} = {field} is not a positive finite resistance")
-        values[name] = value
+    values = read_positive(path, lambda name: name in SWITCHES, "resistance")
 
     # check the quad is complete
     missing = [name for name in SWITCHES if name not in values]

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import layers
-from .rules import PCELL_FINGER_GRID, PCELL_MIN_FREE_FINGER, RPPD_EVEN_BEND_MAX_PS
+from .rules import PCELL_FINGER_GRID, PCELL_MIN_FREE_FINGER, RPPD_EVEN_BEND_MAX_PS, RPPD_PSD_OVER, rule
 
 KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
@@ -57,7 +57,10 @@ def microns(value):
     match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([unp]?)\s*", str(value))
     if not match:
         raise PCellError(f"cannot read the length {value!r}")
-    number, unit = float(match.group(1)), match.group(2)
+    try:
+        number, unit = float(match.group(1)), match.group(2)
+    except ValueError:
+        raise PCellError(f"cannot read the length {value!r}") from None
     scale = {"u": 1e3, "n": 1.0, "p": 1e-3, "": 1e9}[unit]
     return number * scale
 
@@ -96,6 +99,13 @@ def check_resistor(params, segment_width=None):
         raise PCellError(
             f"b = {bends} is even and ps = {params.get('ps')} is 0.4 um or more,"
             " so the PCell draws the bends broken")
+    # The PCell's pSD notch fill fails between bends when the notch would be
+    # narrower than pSD.b, and then it draws the resistor without its label.
+    notch = spacing - 2 * RPPD_PSD_OVER
+    if bends >= 2 and 0 < notch < rule("pSD.b"):
+        raise PCellError(
+            f"b = {bends} with ps = {params.get('ps')} leaves a pSD notch of {notch / 1e3:g} um,"
+            " which the PCell fails to fill")
     segments = int(params.get("NumberOfSegments", 1))
     if segments > 1:
         pitch = microns(params.get("SegmentSpacing", "2u"))

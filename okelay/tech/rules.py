@@ -18,6 +18,7 @@ RULES = {
     "Cnt.c": 70,     # Activ enclosure of Cont
     "Cnt.d": 70,     # GatPoly enclosure of Cont
     "Cnt.e": 140,    # Cont on GatPoly space to Activ
+    "pSD.b": 310,    # pSD space or notch
     "pSD.c1": 30,    # pSD enclosure of P+Activ in PWell
     "M1.a": 160,
     "M1.b": 180,
@@ -41,6 +42,7 @@ RULES = {
 PCELL_MIN_FREE_FINGER = 300   # fingers under this must sit on the 10 nm grid
 PCELL_FINGER_GRID = 10
 RPPD_EVEN_BEND_MAX_PS = 400   # an even b needs ps under this
+RPPD_PSD_OVER = 180           # pSD beyond the rppd body, Rppd.b
 
 
 def rule(name):

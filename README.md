@@ -55,6 +55,7 @@ The kit's PCells draw broken devices without complaint for some parameters. `oke
 | --- | --- |
 | MOS finger under 0.3 um that is no multiple of 10 nm | the PCell draws it without contacts |
 | rppd with an even `b` and `ps` of 0.4 um or more | the PCell draws the bends broken |
+| rppd with two or more bends and 0.36 um < `ps` < 0.67 um | the PCell fails to fill the pSD notch and draws the resistor unfinished |
 | rppd segments closer than the width of one segment | the segments overlap |
 
 ## Tests
