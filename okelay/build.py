@@ -5,11 +5,13 @@ import os
 import sys
 
 from .layout import gds
-from .primitives import switch_quad
+from .primitives import rppd_array, switch_quad
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
     "switch_quad_large": (switch_quad, switch_quad.LARGE),
+    "rppd_array_small": (rppd_array, rppd_array.SMALL),
+    "rppd_array_large": (rppd_array, rppd_array.LARGE),
 }
 
 

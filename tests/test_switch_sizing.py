@@ -1,13 +1,12 @@
 """Switch sizing against ngspice."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import kitsim
 
 from okelay.blocks import switch_sizing
 from okelay.blocks.switch_sizing import DESIGN_POINTS, SMALL, SwitchSizing, ron_hand_ohm
@@ -15,39 +14,9 @@ from okelay.blocks.switch_sizing import DESIGN_POINTS, SMALL, SwitchSizing, ron_
 VDS_V = 0.01
 
 
-def kit_ngspice() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not folder.is_dir():
-        pytest.fail(f"no ngspice folder in the kit at {folder}")
-    return folder
-
-
-def spiceinit(kit: Path) -> str:
-    # take the OSDI models the kit's own .spiceinit loads
-    names = re.findall(r"^osdi\s+'[^']*/([^/']+\.osdi)'", (kit / ".spiceinit").read_text(), re.MULTILINE)
-    if not names:
-        pytest.fail(f"no osdi lines in {kit / '.spiceinit'}")
-    lines = ["set num_threads=1"]
-    for name in names:
-        path = kit / "osdi" / name
-        if not path.is_file():
-            pytest.fail(f"missing {path}")
-        lines.append(f"osdi '{path}'")
-    return "\n".join(lines) + "\n"
-
-
 def simulate_ron(folder: Path, sizing: SwitchSizing) -> float:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    kit = kit_ngspice()
-
-    # write the testbench
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-    (folder / "ron.cir").write_text(f"""* sg13_lv_nmos on-resistance
-.lib {kit}/models/cornerMOSlv.lib mos_tt
+    text = kitsim.run(folder, f"""* sg13_lv_nmos on-resistance
+.lib $KIT/models/cornerMOSlv.lib mos_tt
 .temp 27
 XM1 d g 0 0 sg13_lv_nmos w={sizing.width_um:g}u l={sizing.length_um:g}u ng={sizing.fingers}
 Vg g 0 1.2
@@ -58,19 +27,12 @@ let ron = {VDS_V} / -i(vd)
 print ron > ron.txt
 .endc
 .end
-""")
-
-    # run ngspice in batch mode on one thread
-    result = subprocess.run(["ngspice", "-b", "ron.cir"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = folder / "ron.txt"
-    if result.returncode != 0 or not output.is_file():
-        pytest.fail(f"ngspice failed (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+""", "ron.txt")
 
     # read the figure back
-    match = re.search(r"^ron\s*=\s*(\S+)", output.read_text(), re.MULTILINE)
+    match = re.search(r"^ron\s*=\s*(\S+)", text, re.MULTILINE)
     if match is None:
-        pytest.fail(f"no ron in {output}: {output.read_text()!r}")
+        pytest.fail(f"no ron in {text!r}")
     ron = float(match.group(1))
     assert math.isfinite(ron) and ron > 0.0
     return ron

@@ -65,7 +65,7 @@ class Cell:
     def place(self, cellname, params, grid, mn, name=None):
         """Place a kit PCell with its origin on a grid point."""
         template = pcells.template(cellname)
-        instance = template.generate(name=name or self._name("I"), params=params)
+        instance = template.generate(name=name or self._name("_inst"), params=params)
         self.design.place(instance, grid, mn)
         drawn = pcells.draw(cellname, params)
         self.instances.append((cellname, dict(params), tuple(int(v) for v in instance.xy), drawn))
@@ -93,7 +93,7 @@ class Cell:
         for value in (x0, y0, x1, y1):
             if value % GRID:
                 raise LayoutError(f"{layer} rectangle {box} is off the {GRID} nm grid")
-        shape = Rect(xy=np.array(box), layer=[layer, "drawing"], name=self._name("R"), netname=net)
+        shape = Rect(xy=np.array(box), layer=[layer, "drawing"], name=self._name("_rect"), netname=net)
         self.design.append(shape)
         return shape
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..blocks import switch_sizing
 from ..layout.grid import Cell, LayoutError, placement_grid
 from ..tech import pcells
+from .rings import ptap_ring
 from ..tech.rules import rule
 
 PORTS = ["RFP", "RFN", "IFP", "IFN", "LOP_D", "LON_D", "VSS"]
@@ -208,7 +209,7 @@ def layout(name, params):
     # Ring the row with ptap
     inner = ((origins[0] - RING_CLEARANCE, -180 - RING_CLEARANCE),
              (origins[-1] + unit_width + RING_CLEARANCE, height + 610 + RING_CLEARANCE))
-    ring = _ptap_ring(cell, inner)
+    ring = ptap_ring(cell, inner, RING_WIDTH)
     for x in (dummies[0], dummies[-1]):
         reach = ring[0][0] + 90 if x == dummies[0] else ring[1][0] - 90
         lo, hi = sorted((reach, x + strips[0][0][0] if x == dummies[0] else x + strips[-1][1][0]))
@@ -217,25 +218,3 @@ def layout(name, params):
     cell.pin("VSS", "Metal1", ((middle - 500, ring[0][1] + 90), (middle + 500, ring[0][1] + RING_WIDTH - 90)))
     return cell
 
-
-def _ptap_ring(cell, inner):
-    """Draw a closed ptap ring of kit ptap1 strips around an inner box."""
-    (x0, y0), (x1, y1) = inner
-    width = RING_WIDTH
-    outer = ((x0 - width, y0 - width), (x1 + width, y1 + width))
-    (ox0, oy0), (ox1, oy1) = outer
-    span = pcells.um(ox1 - ox0)
-    side = pcells.um(y1 - y0)
-    ring = pcells.um(width)
-    cell.place_at("ptap1", {"w": span, "l": ring}, (ox0, oy0), name="TB")
-    cell.place_at("ptap1", {"w": span, "l": ring}, (ox0, y1), name="TT")
-    cell.place_at("ptap1", {"w": ring, "l": side}, (ox0, y0), name="TL")
-    cell.place_at("ptap1", {"w": ring, "l": side}, (x1, y0), name="TR")
-
-    # Close the ring on Metal1 over the corners
-    inset = 90
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)), "VSS")
-    cell.rect("Metal1", ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)), "VSS")
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)), "VSS")
-    cell.rect("Metal1", ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset)), "VSS")
-    return outer

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import layers
-from .rules import PCELL_FINGER_GRID, PCELL_MIN_FREE_FINGER, RPPD_EVEN_BEND_MAX_PS, RPPD_PSD_OVER, rule
+from .rules import PCELL_FINGER_GRID, PCELL_MIN_FREE_FINGER, RPPD_EVEN_BEND_MAX_PS, RPPD_MIN, RPPD_PSD_OVER, rule
 
 KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
@@ -93,6 +93,9 @@ def check_mos(params):
 
 def check_resistor(params, segment_width=None):
     """Refuse rppd parameters that the PCell draws broken."""
+    for key in ("w", "l"):
+        if key in params and microns(params[key]) < RPPD_MIN - 1e-6:
+            raise PCellError(f"{key} = {params[key]} is under the rppd minimum of 0.5 um (Rppd.a)")
     bends = int(params.get("b", 0))
     spacing = microns(params.get("ps", "0.18u"))
     if bends % 2 == 0 and spacing >= RPPD_EVEN_BEND_MAX_PS - 1e-6:

@@ -43,6 +43,7 @@ PCELL_MIN_FREE_FINGER = 300   # fingers under this must sit on the 10 nm grid
 PCELL_FINGER_GRID = 10
 RPPD_EVEN_BEND_MAX_PS = 400   # an even b needs ps under this
 RPPD_PSD_OVER = 180           # pSD beyond the rppd body, Rppd.b
+RPPD_MIN = 500                # rppd width and length, Rppd.a and the PCell's Lmin
 
 
 def rule(name):

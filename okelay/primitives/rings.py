@@ -1,0 +1,25 @@
+"""Substrate tap rings"""
+
+from ..tech import pcells
+
+
+def ptap_ring(cell, inner, width=780):
+    """Draw a closed ptap ring of kit ptap1 strips around an inner box."""
+    (x0, y0), (x1, y1) = inner
+    outer = ((x0 - width, y0 - width), (x1 + width, y1 + width))
+    (ox0, oy0), (ox1, oy1) = outer
+    span = pcells.um(ox1 - ox0)
+    side = pcells.um(y1 - y0)
+    ring = pcells.um(width)
+    cell.place_at("ptap1", {"w": span, "l": ring}, (ox0, oy0), name="TB")
+    cell.place_at("ptap1", {"w": span, "l": ring}, (ox0, y1), name="TT")
+    cell.place_at("ptap1", {"w": ring, "l": side}, (ox0, y0), name="TL")
+    cell.place_at("ptap1", {"w": ring, "l": side}, (x1, y0), name="TR")
+
+    # Close the ring on Metal1 over the corners
+    inset = 90
+    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)), "VSS")
+    cell.rect("Metal1", ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)), "VSS")
+    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)), "VSS")
+    cell.rect("Metal1", ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset)), "VSS")
+    return outer
