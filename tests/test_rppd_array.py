@@ -9,7 +9,7 @@ from okelay.layout.grid import LayoutError
 from okelay.primitives import rppd_array
 from okelay.tech.pcells import PCellError
 
-# Sheet resistance RSRPPD, SG13G2 Open Source Process Specification, section 2.9
+# Sheet resistance RSRPPD, SG13G2 Open Source Process Specification, section 2.8 Rppd
 RPPD_SHEET_OHM = 260.0
 
 
