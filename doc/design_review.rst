@@ -4,17 +4,15 @@ Design review
 The design review of the first release raised nine findings against okelay
 architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
-okelay architecture, section Order of work, land. The project is at step 1
-(technology, grids and templates, and the switch quad through sign-off), so
-most of the covering tests belong to later steps. Every open item is held in
+okelay architecture, section Order of work, land. Step 1 (technology, grids
+and templates, and the switch quad through sign-off) is done and step 2 is
+under way, so most of the covering tests belong to later steps. Every open item is held in
 the pending list under the ``okelay:`` key named in its row, and you can follow
 it there until its step closes it.
 
-At this step the following checks exist. ``tests/test_ron.py`` measures the
-on-resistance spread of the switch quad, and ``tests/test_switch_sizing.py``
-compares the hand calculation of Ron with a simulation. ``make check`` runs the
-unit tests and the signoff configurations ``signoff/primitives.toml`` and
-``signoff/rx_mixer_ci.toml``.
+The checks that exist so far are the unit tests under ``tests/`` and the
+signoff configurations ``signoff/primitives.toml`` and
+``signoff/rx_mixer_ci.toml``, which ``make check`` runs.
 
 Findings
 --------
@@ -45,12 +43,16 @@ Findings
        driven by the measured gate waveforms. The EMF figure is printed
        beside it for reference, and no test treats -3.92 dB as a ceiling
        (okelay architecture, section Sizing and budgets).
-     - A unit test of the gain model against the closed form for a resistive
-       load (step 2), and the comparison of the model with the FFT gain at tt
-       within 1 dB on the extracted block (step 4). The Ron that enters the
-       model is already compared with a simulation by
-       ``tests/test_switch_sizing.py``.
-     - Open. Pending as ``okelay:gain_model``.
+     - ``tests/test_gain_model.py`` compares the model with the closed form
+       (2/pi) sin(pi D) RL / (RL + Rs + Ron) for a resistive load within
+       0.01 dB. At the tt point the model gives Zin = 170.8 - j146.9 ohm and
+       -4.28 dB against the EMF, as the review did, but -2.86 dB against the
+       pins with ideal edges, not -2.77 dB. The review's Zin and EMF gain
+       imply -2.86 dB, and the model does not show slower edges lowering the
+       gain, because it leaves out charge injection and gate coupling. The
+       comparison with the FFT gain on the extracted block (step 4) decides.
+     - Unit test done. The comparison on the block is open under
+       ``okelay:gain_model``.
    * - 2
      - IIP3 slope
      - high
@@ -63,10 +65,11 @@ Findings
      - The conversion bench prints ``iip3_dbm`` from each of its two levels,
        and both are judged. The measured slope is printed as a figure of its
        own (``im3_slope``). The iip3 row of the specification states this.
-     - A unit test of the IIP3 code on a synthetic cubic with a known
-       intercept, which lands with the spectrum measurement in step 2. The
-       conversion bench then runs at three corners once the block exists.
-     - Open. Pending as ``okelay:spectrum``.
+     - ``tests/test_spectrum.py`` runs the IIP3 code on a synthetic cubic
+       with a known intercept (5.229 dBm) at two levels 10 dB apart and reads
+       5.227 and 5.216 dBm with a slope of 3.000. The conversion bench at
+       three corners needs the block.
+     - Unit test done. The bench is open under ``rx_mixer_ci:spec:iip3``.
    * - 3
      - Offset and duty budget
      - high
@@ -162,11 +165,12 @@ Findings
        where no crossing exists, and the if_bandwidth row of the
        specification states this. The sizing module sizes the IF capacitor
        against Rs + Ron where the sum product must be filtered.
-     - A unit test of the bandwidth code with and without a crossing, and
-       the bandwidth bench (step 7). The IF capacitor is sized with the ring
-       mixer in step 2.
-     - Open. Pending as ``okelay:bandwidth_bench`` and
-       ``okelay:ring_mixer_sizing``.
+     - ``okelay.blocks.ring_mixer_sizing`` prints the IF pole from
+       Rs + Ron and the IF capacitance (2.95 GHz for 37.6 ohm and 615 fF)
+       beside the RL C figure, and ``tests/test_ring_mixer_sizing.py``
+       checks it against the hand figure. The bandwidth code and bench
+       follow in step 7.
+     - Sizing done. Open under ``okelay:bandwidth_bench``.
    * - 9
      - Tone plan
      - low
@@ -176,9 +180,9 @@ Findings
      - Tones are chosen so that no IM3 bin holds a second-order product, for
        example a 400 ns window with IF tones at 10 and 12.5 MHz (IM3 at 7.5
        and 15 MHz).
-     - A unit test of the tone planner that rejects a colliding plan
-       (step 2).
-     - Open. Pending as ``okelay:spectrum``.
+     - ``tests/test_spectrum.py`` refuses the 200 ns plan with 10 and 15 MHz
+       and passes the 400 ns plan with 10 and 12.5 MHz.
+     - Done.
 
 Cases from a second review
 --------------------------
