@@ -4,14 +4,19 @@ import argparse
 import os
 import sys
 
+from .blocks import ring_mixer
 from .layout import gds
-from .primitives import rppd_array, switch_quad
+from .primitives import cmim_array, rppd_array, switch_quad
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
     "switch_quad_large": (switch_quad, switch_quad.LARGE),
     "rppd_array_small": (rppd_array, rppd_array.SMALL),
     "rppd_array_large": (rppd_array, rppd_array.LARGE),
+    "cmim_array_small": (cmim_array, cmim_array.SMALL),
+    "cmim_array_large": (cmim_array, cmim_array.LARGE),
+    "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
+    "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
 }
 
 

@@ -8,16 +8,16 @@ from okelay.blocks import ring_mixer_sizing as sizing
 
 
 def test_if_pole_hand_figure():
-    # 50 + 37.6 ohm driving 515 + 100 fF: 1 / (2 pi 87.6 615e-15) = 2.95 GHz
-    pole = sizing.if_pole_hz(37.6, 615e-15)
+    # 50 + 37.6 ohm driving 514 + 100 fF: 1 / (2 pi 87.6 614e-15) = 2.96 GHz
+    pole = sizing.if_pole_hz(37.6, 614e-15)
     print(f"IF pole {pole / 1e9:.3f} GHz")
-    assert pole == pytest.approx(2.954e9, rel=2e-3)
+    assert pole == pytest.approx(2.959e9, rel=2e-3)
 
 
 def test_load_hand_figures():
     assert sizing.LOAD.resistance_ohm() == pytest.approx(1950.0)
-    # 8 units of 6.5 um: 8 (1.5 fF x 42.25 + 40 aF x 26) = 515.3 fF
-    assert sizing.LOAD.capacitance_f() == pytest.approx(515.32e-15, rel=1e-4)
+    # 4 units of 9.2 um: 4 (1.5 fF x 84.64 + 40 aF x 36.8) = 513.7 fF
+    assert sizing.LOAD.capacitance_f() == pytest.approx(513.728e-15, rel=1e-4)
 
 
 def test_printout(capsys):

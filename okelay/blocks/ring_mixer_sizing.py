@@ -23,8 +23,8 @@ class Load:
     """IF load of one side: one rppd unit and a group of cap_cmim units to VSS."""
 
     resistor: rppd_array.ResistorArrayParams = rppd_array.SMALL
-    cap_side_um: float = 6.5
-    caps_per_side: int = 8
+    cap_side_um: float = 9.2
+    caps_per_side: int = 4
 
     def resistance_ohm(self):
         return RPPD_SHEET_OHM * self.resistor.length / self.resistor.width

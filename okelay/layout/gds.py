@@ -10,7 +10,7 @@ def _layer(layout, name, purpose):
     return layout.layer(number, datatype)
 
 
-def _write_cell(layout, cell, done):
+def _write_cell(layout, cell, done, top=True):
     import klayout.db as db
 
     if cell.name in done:
@@ -24,11 +24,12 @@ def _write_cell(layout, cell, done):
         variant = layout.add_pcell_variant(library, library.layout().pcell_id(cellname), params)
         target.insert(db.CellInstArray(variant, db.Trans(x, y)))
 
-    # Copy rectangles, pins and labels
+    # Copy rectangles, and pins and labels of the top cell only, because a
+    # subcell's port names would name nets of the cell above
     for shape in cell.design.rects.values():
         (x0, y0), (x1, y1) = (int(v) for v in shape.xy[0]), (int(v) for v in shape.xy[1])
         target.shapes(_layer(layout, shape.layer[0], "drawing")).insert(db.Box(x0, y0, x1, y1))
-    for name, metal, ((x0, y0), (x1, y1)) in cell.labels:
+    for name, metal, ((x0, y0), (x1, y1)) in cell.labels if top else []:
         target.shapes(_layer(layout, metal, "pin")).insert(db.Box(x0, y0, x1, y1))
         centre = db.Trans((x0 + x1) // 2, (y0 + y1) // 2)
         for purpose in ("pin", "text"):
@@ -36,7 +37,7 @@ def _write_cell(layout, cell, done):
 
     # Place subcells
     for sub, (x, y) in cell.subcells:
-        child = _write_cell(layout, sub, done)
+        child = _write_cell(layout, sub, done, top=False)
         target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
     return target
 

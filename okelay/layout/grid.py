@@ -100,8 +100,9 @@ class Cell:
     def via(self, via_layer, box, net=None):
         """Fill a box with a via array and cover it on both metals."""
         lower, upper = layers.VIAS[via_layer]
-        size = rule("V1.a" if via_layer == "Via1" else "Vn.a")
-        enclosure = rule("V1.c1" if via_layer == "Via1" else "Vn.c1")
+        base = self._base(via_layer)
+        size = rule(f"{base}.a")
+        enclosure = rule("TV1.d" if base == "TV1" else f"{base}.c1")
         (x0, y0), (x1, y1) = box
         columns, rows = self._fit(x1 - x0 - 2 * enclosure, size, via_layer, None), None
         rows = self._fit(y1 - y0 - 2 * enclosure, size, via_layer, None)
@@ -123,17 +124,28 @@ class Cell:
         self.rect(upper, box, net)
         return columns * rows
 
+    def stack(self, box, lower, upper, net=None):
+        """Stack via arrays in one box from one metal up to another."""
+        low, high = layers.METALS.index(lower), layers.METALS.index(upper)
+        if high <= low:
+            raise LayoutError(f"no via stack from {lower} up to {upper}")
+        for index in range(low, high):
+            self.via(f"Via{index + 1}", box, net)
+
     @staticmethod
-    def _space(via_layer, columns, rows):
-        base = "V1" if via_layer == "Via1" else "Vn"
-        if columns > 3 and rows > 3:
+    def _base(via_layer):
+        return {"Via1": "V1", "TopVia1": "TV1"}.get(via_layer, "Vn")
+
+    @classmethod
+    def _space(cls, via_layer, columns, rows):
+        base = cls._base(via_layer)
+        if columns > 3 and rows > 3 and base != "TV1":
             return rule(f"{base}.b1")
         return rule(f"{base}.b")
 
-    @staticmethod
-    def _fit(length, size, via_layer, space):
-        base = "V1" if via_layer == "Via1" else "Vn"
-        space = space or rule(f"{base}.b")
+    @classmethod
+    def _fit(cls, length, size, via_layer, space):
+        space = space or rule(f"{cls._base(via_layer)}.b")
         return max(0, math.floor((length + space) / (size + space)))
 
     def pin(self, name, metal, box):

@@ -14,12 +14,17 @@ DRAWING = {
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
+    "MIM": (36, 0),
     "Substrate": (40, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "TEXT": (63, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "TopMetal2": (134, 0),
 }
 
 PIN_DATATYPE = 2
@@ -27,7 +32,8 @@ TEXT_DATATYPE = 25
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
-        "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+        "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"),
+        "TopVia1": ("Metal5", "TopMetal1")}
 
 
 def gds_layer(name, purpose="drawing"):

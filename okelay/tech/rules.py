@@ -36,6 +36,15 @@ RULES = {
     "Vn.b1": 290,
     "Vn.c1": 50,
     "NBL.a": 1000,   # nBuLay width, also an ntap1 width
+    "MIM.a": 1140,   # MIM width, also the cmim PCell's Wmin and Lmin
+    "MIM.b": 600,    # MIM space
+    "MIM.c": 600,    # Metal5 enclosure of MIM
+    "MIM.e": 600,    # TopMetal1 space to MIM
+    "TV1.a": 420,    # TopVia1 width, exact
+    "TV1.b": 420,    # TopVia1 space
+    "TV1.d": 420,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,
+    "TM1.b": 1640,
 }
 
 # Hazards of the kit's PCells (not deck rules, the PCells draw broken devices)

@@ -1,0 +1,72 @@
+"""Mixer core figures from the ideal-LO bench"""
+
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+from okelay.measure import MeasureError
+from okelay.measure import spectrum as sp
+
+START = 40e-9
+COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(sp)", "v(sn)")
+LO_COLUMNS = ("v(lop)", "v(lon)", "v(ifp)", "v(ifn)")
+
+
+def level(path, plan, start=START, window=sp.WINDOW, points=sp.POINTS):
+    """One two-tone record: its level, and the gain against the pins and the EMF."""
+    time, vectors = sp.read_wrdata(path, COLUMNS)
+    pins = sp.differential_spectrum(time, vectors, "v(rfp)", "v(rfn)", start, window, points)
+    emf = sp.differential_spectrum(time, vectors, "v(sp)", "v(sn)", start, window, points)
+    output = sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points)
+    fundamental = sp.tone_amplitude(output, plan.if_tones[0])
+    im3 = max(sp.tone_amplitude(output, tone) for tone in plan.im3_tones)
+    pin_amplitude = sp.tone_amplitude(pins, sp.RF_TONES[0])
+    return (sp.Level(sp.input_dbm(pin_amplitude), fundamental, im3),
+            sp.gain_db(fundamental, pin_amplitude),
+            sp.gain_db(fundamental, sp.tone_amplitude(emf, sp.RF_TONES[0])))
+
+
+def leakage_db(path, start=START, window=sp.WINDOW, points=sp.POINTS, lo=sp.LO):
+    """Differential gate drive over differential IF, both at the LO frequency."""
+    time, vectors = sp.read_wrdata(path, LO_COLUMNS)
+    drive = sp.tone_amplitude(sp.differential_spectrum(time, vectors, "v(lop)", "v(lon)", start, window, points), lo)
+    output = sp.tone_amplitude(sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points), lo)
+    if output <= 0.0:
+        raise MeasureError(f"{path}: no IF component at the LO frequency")
+    return 20 * math.log10(drive / output)
+
+
+def measure(folder):
+    folder = Path(folder)
+    plan = sp.check_tone_plan(sp.LO, sp.RF_TONES, sp.WINDOW)
+    low, high = (level(folder / name, plan) for name in ("low.txt", "high.txt"))
+    intercepts = sp.iip3_from_levels([low[0], high[0]])
+    return {
+        "gain_db": low[1],
+        "gain_emf_db": low[2],
+        "iip3_dbm": (intercepts.low_dbm, intercepts.high_dbm),
+        "im3_slope": intercepts.im3_slope,
+        "lo_if_gate_db": leakage_db(folder / "lo.txt"),
+    }
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) != 1:
+        print("usage: python -m okelay.measure.mixer_core FOLDER", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(args[0])
+    except MeasureError as error:
+        print(f"mixer_core: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        for one in value if isinstance(value, tuple) else (value,):
+            print(f"{name} = {one}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
