@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the switch quad of the mixer is drawn and signed off at two sizes. The rest of the block stands open in `signoff/pending`.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with its primitives at two sizes each. The LO limiter and the top cell stand open in `signoff/pending`.
 
 ## Setting up
 
@@ -36,12 +36,18 @@ The limits files are copies of the locked specification and are never edited her
 
 ## Cells
 
-| Cell | Contents | State |
+| Cell | Contents | Configuration |
 | --- | --- | --- |
-| `switch_quad_small` | four sg13_lv_nmos switches of 20 um by 0.13 um in 8 fingers, in a mirrored row with dummies, inside a ptap ring | DRC, LVS and extraction clean, Ron spread met |
-| `switch_quad_large` | the same at 40 um in 8 fingers of 5 um | DRC, LVS and extraction clean, Ron spread met |
+| `switch_quad_small` | four sg13_lv_nmos switches of 20 um by 0.13 um in 8 fingers, in a mirrored row with dummies, inside a ptap ring | primitives |
+| `switch_quad_large` | the same at 40 um in 8 fingers of 5 um | primitives |
+| `rppd_array_small` | two rppd units of 1 um by 7.5 um (about 2 kohm) with a dummy at each end, in a ptap ring | primitives |
+| `rppd_array_large` | the same with four units | primitives |
+| `cmim_array_small` | a 2 by 2 group of 6.5 um cap_cmim units inside a ring of dummy units | primitives |
+| `cmim_array_large` | two such groups | primitives |
+| `ring_mixer` | `switch_quad_small` with the IF load (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS) | rx_mixer, rx_mixer_ci |
+| `ring_mixer_wide` | the ring mixer with `switch_quad_large` | primitives |
 
-The switch quad is described in `doc/switch_quad.rst`, and the design review table of the plan is in `doc/design_review.rst`.
+Every cell is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, and the design review table of the plan in `doc/design_review.rst`.
 
 ## Layout flow
 
@@ -58,6 +64,19 @@ The kit's PCells draw broken devices without complaint for some parameters. `oke
 | rppd with two or more bends and 0.36 um < `ps` < 0.67 um | the PCell fails to fill the pSD notch and draws the resistor unfinished |
 | rppd segments closer than the width of one segment | the segments overlap |
 
+## Benches
+
+Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, the corner and the extracted cells, and `benches/post.py` reduces what a deck wrote with a measurement from `okelay/measure/`.
+
+| Bench | Cell | Figures | Measurement |
+| --- | --- | --- | --- |
+| `quad_small`, `quad_large` | switch quads | `ron_spread_pct` | `okelay.measure.ron` |
+| `rppd_small`, `rppd_large` | rppd arrays | `ratio_error_pct` | `okelay.measure.ratio` |
+| `cmim_small`, `cmim_large` | cmim arrays | `ratio_error_pct` | `okelay.measure.ratio` |
+| `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
+
+`mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+
 ## Tests
 
 `make test` runs the unit tests. Tests that simulate use ngspice on one thread with the kit's models, and fail when ngspice or the kit is missing. Planted faults are patches in `tests/faults/`, each listed as a `[[fault]]` of the configuration whose check must catch it.
@@ -65,6 +84,9 @@ The kit's PCells draw broken devices without complaint for some parameters. `oke
 | Fault | Must fail |
 | --- | --- |
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
+| `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
+
+The second patch is already used for the mixer core's leakage figure in `doc/ring_mixer.rst`. Its `[[fault]]` entry comes with the isolation bench.
 
 ## CI
 
