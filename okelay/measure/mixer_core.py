@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from okelay.measure import MeasureError
+from okelay.measure import MeasureError, command
 from okelay.measure import spectrum as sp
 
 START = 40e-9
@@ -52,21 +52,14 @@ def measure(folder):
     }
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 1:
-        print("usage: python -m okelay.measure.mixer_core FOLDER", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(args[0])
-    except MeasureError as error:
-        print(f"mixer_core: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
+def figures(folder):
+    for name, value in measure(folder).items():
         for one in value if isinstance(value, tuple) else (value,):
-            print(f"{name} = {one}")
-    return 0
+            yield name, one
 
+
+def main(argv: list[str] | None = None) -> int:
+    return command("mixer_core", argv, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

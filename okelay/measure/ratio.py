@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from okelay.measure import MeasureError
+from okelay.measure import MeasureError, command
 from okelay.measure.records import read_positive
 
 UNIT = re.compile(r"unit_(\d+)")
@@ -32,21 +32,15 @@ def ratio_error_pct(values: list[float]) -> float:
     return max(abs(value - mean) for value in values) / mean * 100.0
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 1:
-        print("usage: python -m okelay.measure.ratio FILE", file=sys.stderr)
-        return 2
-    try:
-        values = read(args[0])
-    except MeasureError as error:
-        print(f"ratio: {error}", file=sys.stderr)
-        return 1
+def figures(path):
+    values = read(path)
     for number, value in enumerate(values, start=1):
-        print(f"unit_{number} = {value}")
-    print(f"ratio_error_pct = {ratio_error_pct(values)}")
-    return 0
+        yield f"unit_{number}", value
+    yield "ratio_error_pct", ratio_error_pct(values)
 
+
+def main(argv: list[str] | None = None) -> int:
+    return command("ratio", argv, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

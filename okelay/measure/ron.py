@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 from typing import Iterable
 
-from okelay.measure import MeasureError
+from okelay.measure import MeasureError, command
 from okelay.measure.records import read_positive
 
 SWITCHES = ("ron_m1", "ron_m2", "ron_m3", "ron_m4")
@@ -33,23 +33,14 @@ def spread_pct(resistances: Iterable[float]) -> float:
     return (max(values) - min(values)) / mean * 100.0
 
 
+def figures(path):
+    values = read(path)
+    yield from values.items()
+    yield "ron_spread_pct", spread_pct(values.values())
+
+
 def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 1:
-        print("usage: python -m okelay.measure.ron FILE", file=sys.stderr)
-        return 2
-
-    try:
-        values = read(args[0])
-    except MeasureError as error:
-        print(f"ron: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value}")
-    print(f"ron_spread_pct = {spread_pct(values.values())}")
-    return 0
-
+    return command("ron", argv, figures)
 
 if __name__ == "__main__":
     sys.exit(main())
