@@ -49,8 +49,10 @@ Findings
        -4.28 dB against the EMF, as the review did, but -2.86 dB against the
        pins with ideal edges, not -2.77 dB. The review's Zin and EMF gain
        imply -2.86 dB, and the model does not show slower edges lowering the
-       gain, because it leaves out charge injection and gate coupling. The
-       comparison with the FFT gain on the extracted block (step 4) decides.
+       gain, because it leaves out charge injection and gate coupling. On the
+       extracted ring mixer with an ideal LO at tt, the FFT gain is 0.07 dB
+       above the model's (Ring mixer, section Mixer core with an ideal LO).
+       The comparison on the whole block follows in step 4.
      - Unit test done. The comparison on the block is open under
        ``okelay:gain_model``.
    * - 2
@@ -102,7 +104,12 @@ Findings
        equally. The unmatched LO-to-IF coupling in the extracted netlist is
        budgeted at 1 fF and held by an own check.
      - The own check of extracted coupling capacitance with a case just past
-       1 fF, the isolation Monte Carlo and the half-width fault (step 4).
+       1 fF, the isolation Monte Carlo and the half-width fault (step 4). The
+       mixer core with an ideal LO already puts the LO at IF 70.7 dB below
+       the gate drive at tt, and 55.9 dB below it with switch M1 at half
+       width (Ring mixer, section Mixer core with an ideal LO). The 70.7 dB
+       comes from ``IFP`` running beside the LO trunks of the quad, so the
+       shield is needed.
      - Open. Pending as ``okelay:lo_coupling_check``.
    * - 5
      - CI time

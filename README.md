@@ -47,7 +47,7 @@ The limits files are copies of the locked specification and are never edited her
 | `ring_mixer` | `switch_quad_small` with the IF load (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS) | rx_mixer, rx_mixer_ci |
 | `ring_mixer_wide` | the ring mixer with `switch_quad_large` | primitives |
 
-Every cell is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, and the design review table of the plan in `doc/design_review.rst`.
+Every cell is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
 
 ## Layout flow
 
