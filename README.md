@@ -92,14 +92,15 @@ The second patch is already used for the mixer core's leakage figure in `doc/rin
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on this project's development machine (8 cores), run of commit 87f3874 plus the CI files, on 2026-12-22:
+Times measured on this project's development machine (8 cores) on 2026-12-22, from `.ci/run` on a clean clone of commit 07b52c3 with HOME empty:
 
 | Step | Time |
 | --- | --- |
-| DRC, both quads, kit deck | 9 s |
-| LVS, both quads | 1 s |
-| Extraction with resistance, both quads | 2 s |
-| Ron benches, seven corners each | 4 s |
-| Planted fault | 9 s |
-| `signoff run signoff/primitives.toml` whole | 17 s |
-| `.ci/run` whole, clean clone | see below |
+| DRC, seven primitive and mixer cells, kit deck | 7 s |
+| LVS, seven cells | 1 s |
+| Extraction with resistance, seven cells | 2 s |
+| Ron and ratio benches, seven corners each | 4 s |
+| Planted fault | 7 s |
+| `.ci/run` whole | 64 s |
+
+The block's own benches are not built yet, so these times say nothing of the extracted block's simulations. One run of the mixer core bench (three transients of the extracted ring mixer) takes about 11 minutes on its own, as recorded in `doc/ring_mixer.rst`.
