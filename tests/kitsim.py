@@ -33,12 +33,12 @@ def spiceinit(kit: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(folder: Path, deck: str, output: str) -> str:
+def run(folder: Path, deck: str, output: str, seed: int = 1) -> str:
     """Run a deck in batch mode on one thread and return the file it wrote."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     kit = kit_ngspice()
-    (folder / ".spiceinit").write_text(spiceinit(kit))
+    (folder / ".spiceinit").write_text(spiceinit(kit) + f"set rndseed={seed}\n")
     (folder / "deck.cir").write_text(deck.replace("$KIT", str(kit)))
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})

@@ -1,0 +1,112 @@
+"""LO limiter sizing"""
+
+import math
+from dataclasses import dataclass
+
+from . import switch_sizing
+
+# Kit mismatch per device instance, from the kit's sg13_lv_nmos mismatch parameters
+DELVTO_V_UM = 3.9e-3      # threshold sigma times sqrt(W L)
+FACTUO_UM = 0.005         # mobility sigma times sqrt(W L)
+LENGTH_SIGMA_M = 2e-9     # absolute length sigma, every instance
+
+LO_AMPLITUDE_V = 0.05     # each input pin, 100 mV peak differential
+LO_HZ = 1e9
+RPPD_SHEET_OHM = 260.0    # SG13G2 Open Source Process Specification, section 2.8 Rppd
+THERMAL_V = 0.02585
+SLOPE = 1.3               # subthreshold slope factor
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One resistively loaded NMOS pair."""
+
+    name: str
+    width_um: float
+    length_um: float
+    tail_a: float
+    load_ohm: float
+    load_f: float
+
+    def k_a_per_v2(self):
+        # square-law k scaled from the switch fit at 0.13 um to this length
+        per_um = 2.0 * switch_sizing.IDSAT_A_PER_UM / (switch_sizing.IDSAT_VGS_V - switch_sizing.VT_V) ** 2
+        return per_um * self.width_um * 0.13 / self.length_um
+
+    def gm_s(self):
+        half = self.tail_a / 2
+        strong = math.sqrt(2 * self.k_a_per_v2() * half)
+        weak = half / (SLOPE * THERMAL_V)
+        return min(strong, weak)
+
+    def dc_gain(self):
+        return self.gm_s() * self.load_ohm
+
+    def pole_hz(self):
+        return 1 / (2 * math.pi * self.load_ohm * self.load_f)
+
+    def gain_at(self, frequency):
+        return self.dc_gain() / math.sqrt(1 + (frequency / self.pole_hz()) ** 2)
+
+    def offset_sigma_v(self):
+        """Input offset sigma of the pair from threshold mismatch of both devices."""
+        area = self.width_um * self.length_um
+        return math.sqrt(2) * DELVTO_V_UM / math.sqrt(area)
+
+
+LOAD_OHM = RPPD_SHEET_OHM * 15.4 / 1.0
+STAGES = (
+    Stage("stage 1", 16.0, 0.35, 150e-6, LOAD_OHM, 45e-15),
+    Stage("stage 2", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
+    Stage("stage 3", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
+)
+REFERENCE_A = 50e-6
+REFERENCES = 5
+CONVERTER_A = 2 * 150e-6
+DIVIDER_A = 12e-6
+GATE_LOAD_F = 110e-15
+INTERNAL_F = 60e-15
+
+
+def input_offset_sigma_v(stages=STAGES):
+    """Offset sigma of the chain referred to its input, each stage divided by the gain before it."""
+    total, gain = 0.0, 1.0
+    for stage in stages:
+        total += (stage.offset_sigma_v() / gain) ** 2
+        gain *= stage.dc_gain()
+    return math.sqrt(total)
+
+
+def duty_per_volt():
+    """Duty shift in percent per volt of input offset, for a sine of the LO amplitude."""
+    return 100 / (math.pi * 2 * LO_AMPLITUDE_V)
+
+
+def supply_current_a(vdd=1.2):
+    static = sum(stage.tail_a for stage in STAGES) + CONVERTER_A + REFERENCES * REFERENCE_A + DIVIDER_A
+    switching = 2 * (GATE_LOAD_F + INTERNAL_F) * vdd * LO_HZ
+    return static, switching
+
+
+def main():
+    print("LO limiter, hand calculation at tt")
+    print(f"{'stage':8} {'W/um':>5} {'L/um':>5} {'tail/uA':>8} {'gm/mS':>6} {'gain':>5} {'pole/GHz':>9} "
+          f"{'gain@1G':>8} {'offset sigma/mV':>16}")
+    for stage in STAGES:
+        print(f"{stage.name:8} {stage.width_um:5g} {stage.length_um:5g} {stage.tail_a * 1e6:8.0f} "
+              f"{stage.gm_s() * 1e3:6.2f} {stage.dc_gain():5.2f} {stage.pole_hz() / 1e9:9.2f} "
+              f"{stage.gain_at(LO_HZ):8.2f} {stage.offset_sigma_v() * 1e3:16.2f}")
+    print()
+
+    sigma = input_offset_sigma_v()
+    print(f"  input-referred offset sigma {sigma * 1e3:.2f} mV (threshold mismatch, {DELVTO_V_UM * 1e3:g} mV um per device)")
+    print(f"  duty shift                  {duty_per_volt() / 1e3:.3f} % per mV, so {sigma * duty_per_volt():.2f} % sigma")
+    print(f"  length sigma                {LENGTH_SIGMA_M * 1e9:g} nm per instance, {LENGTH_SIGMA_M / 0.35e-6 * 100:.2f} % at 0.35 um")
+    static, switching = supply_current_a()
+    print(f"  supply current              {static * 1e3:.2f} mA static + {switching * 1e3:.2f} mA switching"
+          f" = {(static + switching) * 1e3:.2f} mA of 3 mA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
