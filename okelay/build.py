@@ -4,9 +4,9 @@ import argparse
 import os
 import sys
 
-from .blocks import ring_mixer
+from .blocks import lo_limiter, ring_mixer
 from .layout import gds
-from .primitives import cmim_array, rppd_array, switch_quad
+from .primitives import cmim_array, diff_pair, rppd_array, switch_quad
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
@@ -15,16 +15,23 @@ CELLS = {
     "rppd_array_large": (rppd_array, rppd_array.LARGE),
     "cmim_array_small": (cmim_array, cmim_array.SMALL),
     "cmim_array_large": (cmim_array, cmim_array.LARGE),
+    "diff_pair_small": (diff_pair, diff_pair.SMALL),
+    "diff_pair_large": (diff_pair, diff_pair.LARGE),
     "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
+    "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),
 }
 
 
 def build(name, folder):
     """Write one cell's GDS and SPICE into the build folder."""
     module, params = CELLS[name]
-    cell = module.layout(name, params)
-    gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
+
+    # The limiter has a netlist only until its layout is drawn
+    cell = None
+    if hasattr(module, "layout"):
+        cell = module.layout(name, params)
+        gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
     os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
     path = os.path.join(folder, "spice", f"{name}.spice")
     with open(path + ".partial", "w") as handle:
