@@ -6,7 +6,7 @@ import sys
 
 from .blocks import lo_limiter, ring_mixer
 from .layout import gds
-from .primitives import cmim_array, diff_pair, rppd_array, switch_quad
+from .primitives import cascode_mirror, cmim_array, diff_pair, rppd_array, switch_quad
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
@@ -17,6 +17,8 @@ CELLS = {
     "cmim_array_large": (cmim_array, cmim_array.LARGE),
     "diff_pair_small": (diff_pair, diff_pair.SMALL),
     "diff_pair_large": (diff_pair, diff_pair.LARGE),
+    "cascode_mirror_small": (cascode_mirror, cascode_mirror.SMALL),
+    "cascode_mirror_large": (cascode_mirror, cascode_mirror.LARGE),
     "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
     "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),

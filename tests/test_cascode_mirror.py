@@ -1,0 +1,127 @@
+"""Cascode mirror parameters, netlist, layout and operating point."""
+
+import re
+
+import klayout.db as db
+import pytest
+
+import kitsim
+from okelay.layout import gds
+from okelay.layout.grid import LayoutError
+from okelay.primitives import cascode_mirror
+from okelay.primitives.cascode_mirror import LARGE, PORTS, SMALL, CascodeMirrorParams
+from okelay.tech.pcells import PCellError
+
+CELLS = {"cascode_mirror_small": SMALL, "cascode_mirror_large": LARGE}
+OUTPUT_VOLTAGE = 0.6
+
+
+def devices(netlist):
+    return [line.split() for line in netlist.splitlines() if line.startswith("X")]
+
+
+def cascode_roles(cell, params):
+    # classify each cascode by the nets drawn inside its width
+    roles = []
+    for cellname, placed, (x, _), drawn in sorted(cell.instances, key=lambda instance: instance[2][0]):
+        if cellname != "nmos" or placed != params.cascode_params():
+            continue
+        right = x + drawn.bbox[1][0]
+        nets = {shape.netname for shape in cell.design.rects.values()
+                if shape.layer[0] in ("Metal1", "Via1") and x <= shape.xy[0][0] and shape.xy[1][0] <= right}
+        roles.append("out" if "IOUT" in nets else "in" if "X" in nets else "dummy" if nets == {"VSS"} else None)
+    return roles
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_netlist_counts(name):
+    params = CELLS[name]
+    text = cascode_mirror.netlist(name, params)
+    assert f".subckt {name} {' '.join(PORTS)}" in text
+    assert text.splitlines()[-1] == ".ends"
+
+    # count units by role and check their terminals
+    found = {}
+    for device in devices(text):
+        role = re.match(r"X(M\d|RB|D)", device[0]).group(1)
+        found[role] = found.get(role, 0) + 1
+        if role == "M3":
+            assert device[1:3] == ["X", "IIN"]
+        if role == "M4":
+            assert device[1:3] == ["IOUT", "IIN"]
+        if role in ("M1", "M2"):
+            assert device[2:4] == ["X", "VSS"]
+    print(f"{name}: {found}")
+    assert found == {"M1": 2, "M3": 2, "M2": 6, "M4": 6, "RB": 1, "D": 4}
+    assert found["M2"] == params.ratio * found["M1"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_layout_units_and_labels(name, tmp_path):
+    params = CELLS[name]
+    cell = cascode_mirror.layout(name, params)
+
+    # every unit role in the layout
+    roles = cascode_roles(cell, params)
+    print(f"{name}: cascode row {' '.join(roles)}")
+    assert roles == ["dummy"] + params.order() + ["dummy"]
+    assert roles.count("out") == params.ratio * roles.count("in")
+    bottoms = [placed for cellname, placed, _, _ in cell.instances
+               if cellname == "nmos" and placed == params.unit_params()]
+    assert len(bottoms) == len(roles)
+
+    # read the labels back from the GDS
+    path = tmp_path / f"{name}.gds"
+    gds.write(cell, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    texts = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            texts += [shape.text_string for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
+    print(f"{name}: labels {sorted(texts)}")
+    assert sorted(texts) == sorted(PORTS)
+
+
+def test_refusals():
+    for fields in ({"ratio": 0}, {"ratio": 0.5}, {"fingers": 3}, {"dummies": 0}):
+        print(f"refusing {fields}")
+        with pytest.raises(LayoutError):
+            CascodeMirrorParams(**fields)
+
+    # 2.95 um over 10 fingers is 0.295 um, which the nmos PCell draws without contacts
+    print("refusing width=2950 fingers=10")
+    with pytest.raises(PCellError, match="0.295 um is under 0.3 um"):
+        CascodeMirrorParams(width=2950, fingers=10)
+
+
+def test_schematic_operating_point(tmp_path):
+    params = SMALL
+    figures = cascode_mirror.sizing(params)
+    deck = f"""* cascode mirror operating point
+.lib $KIT/models/cornerMOSlv.lib mos_tt
+.lib $KIT/models/cornerRES.lib res_typ
+.temp 27
+{cascode_mirror.netlist("cascode_mirror_small", params)}
+x1 iin out 0 cascode_mirror_small
+iin vdd iin {params.input_current}
+vsupply vdd 0 1.2
+vout out 0 {OUTPUT_VOLTAGE}
+.control
+op
+let drop = v(iin) - v(x1.x)
+let error = abs(-i(vout) / ({params.ratio} * {params.input_current}) - 1) * 100
+echo "bias_drop = $&drop" > op.txt
+echo "ratio_error_pct = $&error" >> op.txt
+.endc
+.end
+"""
+    text = kitsim.run(tmp_path, deck, "op.txt")
+    values = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)", text, re.MULTILINE)}
+
+    # Iin Rb from the sheet resistance alone, against the simulated drop
+    print(f"Iin Rb: hand {figures['bias_drop']:.4f} V, simulated {values['bias_drop']:.4f} V")
+    assert values["bias_drop"] == pytest.approx(figures["bias_drop"], rel=0.03)
+
+    print(f"ratio error at tt: {values['ratio_error_pct']:.3f} %")
+    assert values["ratio_error_pct"] < 1.0
