@@ -56,7 +56,7 @@ class Stage:
 
 LOAD_OHM = RPPD_SHEET_OHM * 15.4 / 1.0
 STAGES = (
-    Stage("stage 1", 16.0, 0.35, 150e-6, LOAD_OHM, 45e-15),
+    Stage("stage 1", 32.0, 0.35, 150e-6, LOAD_OHM, 80e-15),
     Stage("stage 2", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
     Stage("stage 3", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
 )
