@@ -87,9 +87,13 @@ Findings
        resistively loaded stages is allowed. Any correction the design needs
        is added on its merits, and a planted fault that it hides is listed
        as a miss.
-     - The sizing printout against a schematic Monte Carlo of the input
-       pair, and the limiter bench in Monte Carlo (step 3).
-     - Open. Pending as ``okelay:lo_limiter``.
+     - ``tests/test_lo_limiter_sizing.py`` compares the printout with a
+       40-sample schematic Monte Carlo of the 32 um by 0.35 um input pair
+       (1.36 mV against 1.65 mV by hand). The limiter bench on the schematic
+       limiter gives 47.21 % to 52.68 % of duty over 40 samples at tt (LO
+       limiter, section Results on the schematic). The post-layout runs wait
+       for the limiter's layout.
+     - Sizing done. The layout is open under ``okelay:cell:lo_limiter``.
    * - 4
      - Isolation margin
      - medium
