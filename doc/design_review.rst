@@ -4,9 +4,9 @@ Design review
 The design review of the first release raised nine findings against okelay
 architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
-okelay architecture, section Order of work, land. Step 1 (technology, grids
-and templates, and the switch quad through sign-off) is done and step 2 is
-under way, so most of the covering tests belong to later steps. Every open item is held in
+okelay architecture, section Order of work, land. Steps 1 and 2 (the switch
+quad, the arrays and the ring mixer) are done and step 3 (the LO limiter) is
+under way, so many of the covering tests belong to later steps. Every open item is held in
 the pending list under the ``okelay:`` key named in its row, and you can follow
 it there until its step closes it.
 
@@ -89,7 +89,7 @@ Findings
        as a miss.
      - ``tests/test_lo_limiter_sizing.py`` compares the printout with a
        40-sample schematic Monte Carlo of the 32 um by 0.35 um input pair
-       (1.36 mV against 1.65 mV by hand). The limiter bench on the schematic
+       (1.36 mV against 1.65 mV in the hand calculation). The limiter bench on the schematic
        limiter gives 47.21 % to 52.68 % of duty over 40 samples at tt (LO
        limiter, section Results on the schematic). The post-layout runs wait
        for the limiter's layout.

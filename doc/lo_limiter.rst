@@ -33,12 +33,12 @@ Each stage takes 150 uA into a 4 kohm rppd load. The first stage uses
 32 um by 0.35 um per side, the others 8 um by 0.35 um, so that the kit's
 threshold mismatch (3.9 mV um per device) and its 2 nm length sigma per
 instance give an input-referred offset sigma of about 1.7 mV, or 0.54 % of
-duty cycle at 0.32 % per mV. The supply current by hand is 1.4 mA of the
+duty cycle at 0.32 % per mV. The supply current in the hand calculation is 1.4 mA of the
 3 mA budget.
 
 The test of the sizing module runs a 40-sample schematic Monte Carlo of the
 input pair alone (``tests/test_lo_limiter_sizing.py``, commit 28d4b53): the
-offset sigma is 1.36 mV against 1.65 mV by hand, with a worst sample of
+offset sigma is 1.36 mV against 1.65 mV in the hand calculation, with a worst sample of
 4.47 mV. The hand figure is the larger because it takes the threshold
 mismatch at its full sigma for each device.
 

@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with its primitives at two sizes each. The LO limiter and the top cell stand open in `signoff/pending`.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter exists as a netlist with its schematic figures, and its layout and the top cell stand open in `signoff/pending`.
 
 ## Setting up
 
@@ -46,8 +46,13 @@ The limits files are copies of the locked specification and are never edited her
 | `cmim_array_large` | two such groups | primitives |
 | `ring_mixer` | `switch_quad_small` with the IF load (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS) | rx_mixer, rx_mixer_ci |
 | `ring_mixer_wide` | the ring mixer with `switch_quad_large` | primitives |
+| `diff_pair_small` | an interdigitated sg13_lv_nmos pair of 8 um by 0.35 um per side with dummies, in a ptap ring | primitives |
+| `diff_pair_large` | the same at 16 um per side | primitives |
+| `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
+| `cascode_mirror_large` | the same at twice the width and current | primitives |
+| `lo_limiter` | the LO limiter, as a netlist only, since its layout is not drawn yet | rx_mixer, rx_mixer_ci (schematic) |
 
-Every cell is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's schematic figures in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
 
 ## Layout flow
 
@@ -73,9 +78,12 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `quad_small`, `quad_large` | switch quads | `ron_spread_pct` | `okelay.measure.ron` |
 | `rppd_small`, `rppd_large` | rppd arrays | `ratio_error_pct` | `okelay.measure.ratio` |
 | `cmim_small`, `cmim_large` | cmim arrays | `ratio_error_pct` | `okelay.measure.ratio` |
+| `pair_small`, `pair_large` | differential pairs | `offset_mv` | printed by the deck |
+| `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
+| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
 
-`mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+`mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
 
 ## Tests
 
@@ -85,8 +93,9 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | --- | --- |
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
 | `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
+| `output_pmos.patch`: the PMOS of the buffer that drives `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block and its limiter bench exist |
 
-The second patch is already used for the mixer core's leakage figure in `doc/ring_mixer.rst`. Its `[[fault]]` entry comes with the isolation bench.
+The last two patches were applied to copies of the project for the figures in `doc/ring_mixer.rst` and `doc/lo_limiter.rst`. Their `[[fault]]` entries come with the block's benches.
 
 ## CI
 
