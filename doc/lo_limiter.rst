@@ -38,9 +38,9 @@ duty cycle at 0.32 % per mV. The supply current in the hand calculation is 1.4 m
 
 The test of the sizing module runs a 40-sample schematic Monte Carlo of the
 input pair alone (``tests/test_lo_limiter_sizing.py``, commit 28d4b53): the
-offset sigma is 1.36 mV against 1.65 mV in the hand calculation, with a worst sample of
-4.47 mV. The hand figure is the larger because it takes the threshold
-mismatch at its full sigma for each device.
+offset sigma is 1.36 mV against 1.65 mV in the hand calculation, with a
+worst sample of 4.47 mV. The sigma of 40 samples carries a statistical error
+of about 11 %, so the two agree within twice that, and the test allows 35 %.
 
 Every tail comes from a resistor-referenced low-voltage cascode with a
 resistor bias for the cascode gates. The tails use a cascode of their own,
