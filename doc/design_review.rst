@@ -112,8 +112,9 @@ Findings
        mixer core with an ideal LO already puts the LO at IF 70.7 dB below
        the gate drive at tt, and 55.9 dB below it with switch M1 at half
        width (Ring mixer, section Mixer core with an ideal LO). The 70.7 dB
-       comes from ``IFP`` running beside the LO trunks of the quad, so the
-       shield is needed.
+       comes from ``IFP`` running beside the LO trunks of the quad. A VSS
+       shield trunk between them lowered it to 62.3 dB and was taken out
+       again, so the LO routing still needs a balanced scheme.
      - Open. Pending as ``okelay:lo_coupling_check``.
    * - 5
      - CI time

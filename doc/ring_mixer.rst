@@ -115,6 +115,15 @@ below the gate drive at tt. The cause is in the wiring. ``IFP`` runs above the
 quad beside the LO trunks and ``IFN`` below it, and the extraction gives
 ``IFP`` 88.8 fF of wiring capacitance against 70.3 fF on ``IFN``. Referred to
 the limiter input through its 23.7 dB of gain, this is about 47 dB before any
-mismatch, so the block's 40 dB isolation row leaves little room. The LO drive
-nets must be shielded from ``IFP`` and the coupling held by the own LO coupling
-check of the block (``okelay:lo_coupling_check`` in ``signoff/pending``).
+mismatch, so the block's 40 dB isolation row leaves little room.
+
+A VSS trunk on Metal4 between ``IFP`` and the LO trunks, tied to the quad's
+ring at both ends, made it worse. The same bench at commit 8fe5e78 gave
+62.3 dB at tt (61.1 dB at ss_hot, 63.1 dB at ff_cold) and 50.9 dB with M1 at
+half width, so the shield was taken out again. A likely cause is the LO
+current that the shield collects from the gate columns crossing under it,
+which returns through the extracted ``VSS`` network that the IF load returns
+through too. The LO coupling into the IF nets is still open under
+``okelay:lo_coupling_check`` in ``signoff/pending``, and the next attempt
+must route the LO drive so that it couples to ``IFP`` and ``IFN`` alike
+rather than into a shared return.
