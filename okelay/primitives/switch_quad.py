@@ -32,7 +32,6 @@ TRUNK_SPACE = 400
 TRUNK_CLEARANCE = 200
 SIGNAL_TRUNK = 4000
 LO_TRUNK = 1000
-SHIELD = 1000
 
 
 @dataclass(frozen=True)
@@ -163,9 +162,7 @@ def layout(name, params):
     if centres["IFN"] > centres["RFN"] - SIGNAL_TRUNK - TRUNK_SPACE:
         raise LayoutError("the IFN trunk would overlap the RFN trunk")
     trunks = {net: (centre - SIGNAL_TRUNK // 2, centre + SIGNAL_TRUNK // 2) for net, centre in centres.items()}
-    # Shield IFP from the LO trunks with a VSS trunk, since only IFP runs beside them
-    shield = (ifp + SIGNAL_TRUNK // 2 + TRUNK_SPACE, ifp + SIGNAL_TRUNK // 2 + TRUNK_SPACE + SHIELD)
-    lop = shield[1] + TRUNK_SPACE
+    lop = ifp + SIGNAL_TRUNK // 2 + TRUNK_SPACE
     trunks["LOP_D"] = (lop, lop + LO_TRUNK)
     trunks["LON_D"] = (lop + LO_TRUNK + TRUNK_SPACE, lop + 2 * LO_TRUNK + TRUNK_SPACE)
     spans = {net: [] for net in trunks}
@@ -234,16 +231,6 @@ def layout(name, params):
         reach = ring[0][0] + 90 if x == dummies[0] else ring[1][0] - 90
         lo, hi = sorted((reach, x + strips[0][0][0] if x == dummies[0] else x + strips[-1][1][0]))
         cell.rect("Metal1", ((lo, -690), (hi, -400)), "VSS")
-    # Tie the shield to the ring at both ends on Metal3
-    (ring_left, _), (ring_right, ring_top) = ring
-    cell.rect("Metal4", ((ring_left + 90, shield[0]), (ring_right - 90, shield[1])), "VSS")
-    for x0 in (ring_left + 90, ring_right - RING_WIDTH + 90):
-        column = (x0, x0 + RING_WIDTH - 180)
-        corner = ((column[0], ring_top - RING_WIDTH + 90), (column[1], ring_top - 90))
-        cell.stack(corner, "Metal1", "Metal3", "VSS")
-        cell.rect("Metal3", ((column[0], corner[0][1]), (column[1], shield[1])), "VSS")
-        cell.via("Via3", ((column[0], shield[0]), (column[1], shield[1])), "VSS")
-
     middle = (ring[0][0] + ring[1][0]) // 2 // 5 * 5
     cell.pin("VSS", "Metal1", ((middle - 500, ring[0][1] + 90), (middle + 500, ring[0][1] + RING_WIDTH - 90)))
     return cell
