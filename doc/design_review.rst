@@ -90,10 +90,12 @@ Findings
      - ``tests/test_lo_limiter_sizing.py`` compares the printout with a
        40-sample schematic Monte Carlo of the 32 um by 0.35 um input pair
        (1.36 mV against 1.65 mV in the hand calculation). The limiter bench on the schematic
-       limiter gives 47.21 % to 52.68 % of duty over 40 samples at tt (LO
-       limiter, section Results on the schematic). The post-layout runs wait
-       for the limiter's layout.
-     - Sizing done. The layout is open under ``okelay:cell:lo_limiter``.
+       limiter gives 46.62 % to 52.50 % of duty over 40 samples at tt, one
+       sample under 47 %, with twice the spread of the input stage alone (LO
+       limiter, section Results on the schematic).
+     - Sizing done. A duty-cycle correction loop is open under
+       ``okelay:duty_correction``, the layout under
+       ``okelay:cell:lo_limiter``.
    * - 4
      - Isolation margin
      - medium

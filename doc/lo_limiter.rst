@@ -42,12 +42,17 @@ offset sigma is 1.36 mV against 1.65 mV in the hand calculation, with a
 worst sample of 4.47 mV. The sigma of 40 samples carries a statistical error
 of about 11 %, so the two agree within twice that, and the test allows 35 %.
 
-Every tail comes from a resistor-referenced low-voltage cascode with a
-resistor bias for the cascode gates. The tails use a cascode of their own,
-not the ``cascode_mirror`` primitive, because the primitive's 3 um bottom
-devices need about 1 V at the input and the resistor reference leaves too
-little of a 1.08 V supply for them. This stands open in ``signoff/pending``
-(``okelay:lo_limiter_bias``).
+The stages and the converter are cells of the ``diff_pair`` primitive
+(32 um, 8 um and 8 um by 0.35 um per side for the stages, 8 um by 0.13 um for
+the converter's NMOS pairs and its PMOS mirror loads), and every tail is a
+cell of the ``cascode_mirror`` primitive, fed from the supply through an rppd
+reference of 0.5 um by 14 um. The tails use the primitive at lower headroom
+than its own cells (2 um by 1 um bottom units and 1 um by 0.35 um cascodes,
+the resistor bias at 0.5 um by 2 um), because the 3 um bottom devices of
+``cascode_mirror_small`` need about 1 V at the input, which a resistor
+reference cannot leave from a 1.08 V supply. Each pair side and each mirror
+branch is split into unit devices in the netlist as in the primitives'
+layouts.
 
 Results on the schematic
 ------------------------
@@ -57,7 +62,7 @@ runs the limiter from its schematic, driving the gates of the extracted
 ``ring_mixer``. The duty cycle is the high time at vdd/2 of each drive net,
 averaged over ten LO periods after 20 ns.
 
-.. list-table:: ``signoff sim signoff/rx_mixer.toml limiter_core`` at commit 28d4b53, 2026-12-22
+.. list-table:: ``signoff sim signoff/rx_mixer.toml limiter_core`` at commit 776065c, 2026-12-22
    :header-rows: 1
 
    * - Corner
@@ -65,46 +70,51 @@ averaged over ten LO periods after 20 ns.
      - Duty, LON_D
      - Supply current
    * - tt
-     - 50.05 %
-     - 50.12 %
-     - 1.70 mA
+     - 49.64 %
+     - 49.71 %
+     - 1.74 mA
    * - tt_cold
-     - 50.23 %
-     - 50.30 %
-     - 1.73 mA
+     - 49.84 %
+     - 49.92 %
+     - 1.76 mA
    * - tt_hot
-     - 50.18 %
-     - 50.25 %
-     - 1.66 mA
+     - 49.75 %
+     - 49.84 %
+     - 1.70 mA
    * - ss_cold
-     - 50.59 %
-     - 50.65 %
+     - 50.00 %
+     - 50.07 %
      - 1.28 mA
    * - ss_hot
-     - 50.29 %
-     - 50.37 %
-     - 1.25 mA
+     - 49.61 %
+     - 49.71 %
+     - 1.26 mA
    * - ff_cold
-     - 50.17 %
-     - 50.24 %
-     - 2.27 mA
+     - 49.90 %
+     - 49.97 %
+     - 2.33 mA
    * - ff_hot
-     - 50.28 %
-     - 50.36 %
-     - 2.15 mA
+     - 49.98 %
+     - 50.07 %
+     - 2.22 mA
 
 With mismatch at tt, at the same commit, the duty cycle of the two phases
-spans 48.64 % to 51.47 % over 10 samples (``signoff/rx_mixer_ci.toml``,
-sigma 0.71 %) and 47.21 % to 52.68 % over 40 samples
-(``signoff/rx_mixer.toml``, sigma 1.15 %). The 40-sample run keeps only
-0.2 % to the 47 % limit, and the measured sigma is twice the 0.54 % that the
-input stage alone would give, so the converter and inverter stages add about
-as much as the input. The schematic draws mismatch once for each device, and
-the extracted layout will draw it once for each finger, so the post-layout
-spread is expected to be smaller. A duty-cycle correction loop is the design
-change to make if it is not.
+spans 46.62 % to 52.50 % over 10 samples (``signoff/rx_mixer_ci.toml``,
+sigma 1.48 %) and over 40 samples (``signoff/rx_mixer.toml``, sigma 1.2 %).
+One sample falls below the 47 % limit in both runs, so the mismatch rows are
+not met on the schematic. The measured sigma is twice the 0.54 % that the
+input stage alone gives, so the converter and inverter stages contribute as
+much as the input. The same limiter with device-level tails and 4 um
+converter pairs (commit 28d4b53) spanned 47.21 % to 52.68 % over 40 samples
+with a sigma of 1.15 %, which is the same spread drawn differently. A
+duty-cycle correction loop is the design change that this calls for, and it
+stands open in ``signoff/pending`` (``okelay:duty_correction``). The
+schematic draws mismatch once for each unit device, as the primitives' layouts
+split them, so the post-layout spread is not expected to be much smaller.
 
 The mis-sized output PMOS of ``tests/faults/output_pmos.patch`` (the buffer
 that drives ``LOP_D`` at a quarter of its PMOS width), run in a patched copy
-of commit 28d4b53 with ``signoff/rx_mixer_ci.toml``, moves the duty cycle of
-``LOP_D`` to 43.2 % at tt, 39.5 % at ss_hot and 45.6 % at ff_cold.
+of commit 776065c with ``signoff/rx_mixer_ci.toml``, moves the duty cycle of
+``LOP_D`` to 43.2 % at tt, 39.4 % at ss_hot and 45.5 % at ff_cold. A
+duty-cycle correction loop would hide most of this, and the fault is then to
+be listed as a miss.
