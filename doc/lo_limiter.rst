@@ -109,7 +109,7 @@ converter pairs (commit 28d4b53) spanned 47.21 % to 52.68 % over 40 samples
 with a sigma of 1.15 %, which is the same spread drawn differently. A
 duty-cycle correction loop is the design change that this calls for, and it
 stands open in ``signoff/pending`` (``okelay:duty_correction``). A trial on a
-working copy, not in the repository, averaged both phases through 10 kohm and
+working copy, not in the repository, averaged both phases through 20 kohm and
 0.6 pF and steered stage 1 with a 4 um pair on 150 uA. It brought 9 of 10
 samples to 48.96 % to 50.29 %, but one sample found no operating point. With
 the loop closed and no LO, the limiter's only DC solution is the metastable
