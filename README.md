@@ -101,15 +101,16 @@ The last two patches were applied to copies of the project for the figures in `d
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on this project's development machine (8 cores) on 2026-12-22, from `.ci/run` on a clean clone of commit 07b52c3 with HOME empty:
+Times measured on this project's development machine (8 cores) on 2026-12-22, from `.ci/run` on a clean clone of commit 9fbf91e with HOME empty and the locked specification beside it:
 
 | Step | Time |
 | --- | --- |
-| DRC, seven primitive and mixer cells, kit deck | 7 s |
-| LVS, seven cells | 1 s |
-| Extraction with resistance, seven cells | 2 s |
-| Ron and ratio benches, seven corners each | 4 s |
-| Planted fault | 7 s |
-| `.ci/run` whole | 64 s |
+| Unit tests | 12 s |
+| DRC, eleven primitive and mixer cells, kit deck | 6 s |
+| LVS, eleven cells | 1 s |
+| Extraction with resistance, eleven cells | 2 s |
+| Primitive benches, seven corners each | 6 s |
+| Planted fault | 5 s |
+| `.ci/run` whole | 50 s |
 
-The block's own benches are not built yet, so these times say nothing of the extracted block's simulations. One run of the mixer core bench (three transients of the extracted ring mixer) takes about 11 minutes on its own, as recorded in `doc/ring_mixer.rst`.
+The block's own benches are not built yet, so these times say nothing of the extracted block's simulations. One run of the mixer core bench (three transients of the extracted ring mixer) takes about 11 minutes on its own, as recorded in `doc/ring_mixer.rst`, and one run of the limiter bench with the schematic limiter about 30 seconds.
