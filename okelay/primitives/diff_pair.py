@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..layout.grid import Cell, LayoutError, placement_grid
 from ..tech import pcells
 from ..tech.rules import GRID, rule
+from .mos import gate_strap, strips as unit_strips
 from .rings import ptap_ring
 
 UNITS = 4   # per side
@@ -108,29 +109,9 @@ def netlist(name, params):
     return "\n".join(lines) + "\n"
 
 
-def _unique(drawn, layer):
-    return sorted(set(drawn.shapes[layer]), key=lambda box: box[0][0])
-
-
-def _gate_strap(cell, x, drawn, height, net, reach_strip=False):
-    """Join the gate fingers above the active area with poly and Metal1."""
-    gates = _unique(drawn, (5, 0))
-    contact = rule("Cnt.a")
-    centres = [x + (a[0] + b[0]) // 2 for a, b in gates]
-    left = centres[0] - contact // 2
-    right = centres[-1] + contact // 2
-    cell.rect("GatPoly", ((left - rule("Cnt.d"), height + 175), (right + rule("Cnt.d"), height + 610)), net)
-    for centre in centres:
-        cell.rect("Cont", ((centre - contact // 2, height + 350), (centre + contact // 2, height + 510)), net)
-    bar_left = x + 70 if reach_strip else left - rule("M1.c1")
-    bar_right = right + rule("M1.c1")
-    cell.rect("Metal1", ((bar_left, height + 290), (bar_right, height + 580)), net)
-    return bar_left, bar_right
-
-
 def _draw_side_a(half, params, drawn, units, dummies, unit_width, height):
     """Draw side A and the ties of the left dummies. Side B is their point image."""
-    strips = _unique(drawn, (8, 0))
+    strips, _ = unit_strips(drawn)
     drain_bus, source_bus = buses(height)
     drain_trunk = (height + 610 + TRUNK_CLEARANCE, height + 610 + TRUNK_CLEARANCE + DRAIN_TRUNK)
     gate_trunk = (drain_trunk[1] + TRUNK_SPACE, drain_trunk[1] + TRUNK_SPACE + GATE_TRUNK)
@@ -160,7 +141,7 @@ def _draw_side_a(half, params, drawn, units, dummies, unit_width, height):
         drain_spans += list(near)
 
         # Strap the gates and take them up to their trunk
-        bar_left, bar_right = _gate_strap(half, x, drawn, height, "GA")
+        bar_left, bar_right = gate_strap(half, x, drawn, height, "GA")
         half.via("Via1", ((bar_left, strap[0]), (bar_right, strap[1])), "GA")
         half.rect("Metal2", ((min(bar_left, far[0]), strap[0]), (max(bar_right, far[1]), strap[1])), "GA")
         half.via("Via2", ((far[0], strap[0]), (far[1], strap[1])), "GA")
@@ -181,7 +162,7 @@ def _draw_side_a(half, params, drawn, units, dummies, unit_width, height):
             half.rect("Metal1", ((x + a, -400), (x + b, 0)), body)
         half.rect("Metal1", ((x + strips[0][0][0], -690), (x + strips[-1][1][0], -400)), body)
         half.rect("Metal1", ((x + strips[0][0][0], height), (x + strips[0][1][0], height + 290)), body)
-        _gate_strap(half, x, drawn, height, body, reach_strip=True)
+        gate_strap(half, x, drawn, height, body, reach_strip=True)
     return trunks
 
 
@@ -283,7 +264,7 @@ def layout(name, params):
         ring, width = _ntap_ring(cell, inner, params.body), NTAP_RING
 
     # Run the dummies' comb out to the ring
-    strips = _unique(drawn, (8, 0))
+    strips, _ = unit_strips(drawn)
     reach = left_dummies[-1] + strips[-1][1][0]
     image.both(cell, "Metal1", ((ring[0][0] + 90, -690), (reach, -400)), params.body)
     middle = (ring[0][0] + ring[1][0]) // 2 // GRID * GRID

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..blocks import switch_sizing
 from ..layout.grid import Cell, LayoutError, placement_grid
 from ..tech import pcells
+from .mos import gate_strap, strips as unit_strips
 from .rings import ptap_ring
 from ..tech.rules import rule
 
@@ -99,31 +100,10 @@ def netlist(name, params):
     return "\n".join(lines) + "\n"
 
 
-def _strips(drawn):
-    strips = sorted(drawn.shapes[(8, 0)], key=lambda box: box[0][0])
-    gates = sorted(drawn.shapes[(5, 0)], key=lambda box: box[0][0])
-    return strips, gates
-
-
 def _buses(height):
     """Source bus over the upper half of the fingers, drain bus over the lower."""
     half = height // 2
     return (half + 150, height - 150), (150, half - 150)
-
-
-def _gate_strap(cell, x, drawn, height, net, reach_strip=False):
-    """Join the gate fingers above the active area with poly and Metal1."""
-    _, gates = _strips(drawn)
-    contact = rule("Cnt.a")
-    centres = [x + (a[0] + b[0]) // 2 for a, b in gates]
-    left = centres[0] - contact // 2
-    right = centres[-1] + contact // 2
-    cell.rect("GatPoly", ((left - rule("Cnt.d"), height + 175), (right + rule("Cnt.d"), height + 610)), net)
-    for centre in centres:
-        cell.rect("Cont", ((centre - contact // 2, height + 350), (centre + contact // 2, height + 510)), net)
-    bar_left = x + 70 if reach_strip else left - rule("M1.c1")
-    cell.rect("Metal1", ((bar_left, height + 290), (right + rule("M1.c1"), height + 580)), net)
-    return left - rule("M1.c1"), right + rule("M1.c1")
 
 
 def layout(name, params):
@@ -148,7 +128,7 @@ def layout(name, params):
     dummies = origins[:params.dummies] + origins[-params.dummies:]
     units = origins[params.dummies:len(origins) - params.dummies]
 
-    strips, _ = _strips(drawn)
+    strips, _ = unit_strips(drawn)
     rf_bus, if_bus = _buses(height)
     column = (unit_width - 2 * STUB_MARGIN - rule("Mn.e")) // 2 // 5 * 5
 
@@ -172,7 +152,7 @@ def layout(name, params):
         outer_left = index < len(order) // 2
         own = pcells.draw("nmos", params.switch_params(switch))
         own_height = max(box[1][1] for box in own.shapes[(1, 0)])
-        own_strips, _ = _strips(own)
+        own_strips, _ = unit_strips(own)
         rf_bus, if_bus = _buses(own_height)
 
         # Strap source and drain strips on Metal2
@@ -196,7 +176,7 @@ def layout(name, params):
             spans[net] += list(span)
 
         # Strap the gates and take them up in the outer gap
-        bar_left, bar_right = _gate_strap(cell, x, own, own_height, gate)
+        bar_left, bar_right = gate_strap(cell, x, own, own_height, gate)
         stub_centre = x - GAP // 2 if outer_left else x + unit_width + GAP // 2
         stub = (stub_centre - GATE_STUB // 2, stub_centre + GATE_STUB // 2)
         strip_span = (stub[0], bar_right) if outer_left else (bar_left, stub[1])
@@ -214,7 +194,7 @@ def layout(name, params):
             cell.rect("Metal1", ((x + a, -400), (x + b, 0)), "VSS")
         cell.rect("Metal1", ((x + strips[0][0][0], -690), (x + strips[-1][1][0], -400)), "VSS")
         cell.rect("Metal1", ((x + strips[0][0][0], height), (x + strips[0][1][0], height + 290)), "VSS")
-        _gate_strap(cell, x, drawn, height, "VSS", reach_strip=True)
+        gate_strap(cell, x, drawn, height, "VSS", reach_strip=True)
 
     # Draw the trunks and label them at their centres
     for net, (low, high) in trunks.items():
