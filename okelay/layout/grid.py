@@ -25,26 +25,6 @@ def placement_grid(name, pitch_x, pitch_y):
         hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0]))
 
 
-class Tracks:
-    """Routing tracks of one metal, at width plus space of the kit's rules."""
-
-    def __init__(self, metal, width=None, space=None, origin=0):
-        base = "M1" if metal == "Metal1" else "Mn"
-        self.metal = metal
-        self.width = width or rule(f"{base}.a")
-        wide = self.width > (300 if metal == "Metal1" else 390)
-        self.space = space or rule(f"{base}.e" if wide else f"{base}.b")
-        self.pitch = snap(self.width + self.space)
-        self.origin = origin
-
-    def centre(self, index):
-        return self.origin + index * self.pitch
-
-    def span(self, index):
-        low = self.centre(index) - self.width // 2
-        return low, low + self.width
-
-
 class Cell:
     """One generated cell: a laygo2 design plus the PCell parameters it places."""
 

@@ -56,7 +56,7 @@ Every cell with a layout is DRC-clean in the kit's deck, matches its schematic i
 
 ## Layout flow
 
-Each kit device is an SG13_dev PCell. okelay loads the kit's PCell library into `klayout.db`, draws each parameter set once in a scratch layout, and wraps it as a laygo2 `ParameterizedInstanceTemplate` whose bounding box and pins come from that drawing. Instances are placed on a laygo2 `PlacementGrid` at the device pitch, on the 5 nm grid. Wires and vias are laygo2 rectangles in the same design, drawn on Metal1 to Metal4 tracks whose width and space follow the kit's rules (`okelay/tech/rules.py`), with via arrays sized to the enclosure and array-space rules. GDS is written by okelay through `klayout.db`, where each placed template becomes a PCell variant of SG13_dev. laygo2's own GDS writer needs gdspy and cannot place kit PCells, so it is not used.
+Each kit device is an SG13_dev PCell. okelay loads the kit's PCell library into `klayout.db`, draws each parameter set once in a scratch layout, and wraps it as a laygo2 `ParameterizedInstanceTemplate` whose bounding box and pins come from that drawing. Instances are placed on a laygo2 `PlacementGrid` at the device pitch, on the 5 nm grid. Wires and vias are laygo2 rectangles in the same design. Their widths and spaces come from the kit's rules in `okelay/tech/rules.py`, and via arrays are sized to the enclosure and array-space rules. The generators place wires at coordinates computed from those rules and from the scratch drawings, not on laygo2 routing grids, because every primitive so far is routed by its own symmetric pattern. GDS is written by okelay through `klayout.db`, where each placed template becomes a PCell variant of SG13_dev. laygo2's own GDS writer needs gdspy and cannot place kit PCells, so it is not used.
 
 laygo2 holds the kit PCells as templates, so the fallback of running the grid API on `klayout.db` alone was not needed. Note that a laygo2 instance of a `ParameterizedInstanceTemplate` keeps only the size of its bounding box, not its offset from the origin, so the generators take the geometry of a device from the scratch drawing (`okelay.tech.pcells.draw`), not from the instance.
 
