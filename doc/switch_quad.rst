@@ -92,7 +92,7 @@ images about the row's axis.
 
 The dummies have their gates, sources and drains on ``VSS`` through a Metal1
 comb to the ring. The ring is drawn from kit ptap1 strips with Metal1 closed
-over the corners. It stands in for the NBL guard ring of the ring mixer step,
+over the corners. It stands in for the NBL guard ring of a later step,
 which is still open in ``signoff/pending``.
 
 Results
