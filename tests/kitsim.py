@@ -46,3 +46,14 @@ def run(folder: Path, deck: str, output: str, seed: int = 1) -> str:
     if result.returncode != 0 or not path.is_file():
         pytest.fail(f"ngspice failed (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return path.read_text()
+
+
+def value(text: str, name: str) -> float:
+    """Read one 'name = number' line that a deck wrote, or fail."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if match is None:
+        pytest.fail(f"no {name} in {text!r}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        pytest.fail(f"{name} = {match.group(1)!r} is not a number")

@@ -1,7 +1,6 @@
 """Differential pair parameters, netlist, layout and gm."""
 
 import math
-import re
 from collections import Counter
 
 import klayout.db as db
@@ -177,10 +176,7 @@ print gm > gm.txt
 """, "gm.txt")
 
     # read the figure back
-    match = re.search(r"^gm\s*=\s*(\S+)", text, re.MULTILINE)
-    if match is None:
-        pytest.fail(f"no gm in {text!r}")
-    simulated = float(match.group(1))
+    simulated = kitsim.value(text, "gm")
     hand = gm_hand(SMALL, TAIL_A / 2)
     ratio = hand / simulated
     print(f"gm at {TAIL_A / 2 * 1e6:g} uA per side: simulated {simulated * 1e3:.3f} mS,"

@@ -1,7 +1,6 @@
 """LO limiter sizing against a schematic Monte Carlo"""
 
 import math
-import re
 
 import numpy as np
 import pytest
@@ -32,10 +31,7 @@ print vos > vos.txt
 .end
 """
     text = kitsim.run(folder, deck, "vos.txt", seed=seed)
-    match = re.search(r"^vos\s*=\s*(\S+)", text, re.M)
-    if match is None:
-        pytest.fail(f"no offset in {text!r}")
-    return float(match.group(1))
+    return kitsim.value(text, "vos")
 
 
 def test_input_offset_against_monte_carlo(tmp_path):

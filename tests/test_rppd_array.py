@@ -67,6 +67,6 @@ echo "unit_1 = $&r1" > units.txt
 .end
 """
     text = kitsim.run(tmp_path, deck, "units.txt")
-    simulated = float(text.split("=")[1])
+    simulated = kitsim.value(text, "unit_1")
     print(f"unit resistance: simulated {simulated:.1f} ohm, hand {hand:.1f} ohm")
     assert simulated == pytest.approx(hand, rel=0.05)

@@ -1,7 +1,6 @@
 """Switch sizing against ngspice."""
 
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -30,10 +29,7 @@ print ron > ron.txt
 """, "ron.txt")
 
     # read the figure back
-    match = re.search(r"^ron\s*=\s*(\S+)", text, re.MULTILINE)
-    if match is None:
-        pytest.fail(f"no ron in {text!r}")
-    ron = float(match.group(1))
+    ron = kitsim.value(text, "ron")
     assert math.isfinite(ron) and ron > 0.0
     return ron
 
