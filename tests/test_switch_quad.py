@@ -104,31 +104,94 @@ def test_layout_labels_every_port_once(small):
     print(f"labels {names}")
 
 
+SWAP = {"IFP": "IFN", "IFN": "IFP", "RFP": "RFN", "RFN": "RFP"}
+
+
 def test_layout_row_symmetry(small):
     nmos = sorted((xy[0], drawn) for cellname, _, xy, drawn in small.instances if cellname == "nmos")
     width = nmos[0][1].bbox[1][0]
     origins = [x for x, _ in nmos]
-    twice_centre = origins[0] + origins[-1] + width
+    twice_axis = 2 * switch_quad.axis(SMALL)
 
-    # check positions and nets mirror about the row centre
+    # check positions mirror about the axis, with IFP and IFN, RFP and RFN swapped
     nets = [unit_nets(small, x, width) for x in origins]
     for left, right, left_nets, right_nets in zip(origins, origins[::-1], nets, nets[::-1]):
-        assert left + width + right == twice_centre
-        assert left_nets == right_nets
-    print(f"{len(origins)} columns mirror about x = {twice_centre / 2:g} nm")
+        assert left + width + right == twice_axis
+        assert tuple(SWAP.get(net, net) for net in left_nets) == right_nets
+    print(f"{len(origins)} columns mirror about x = {twice_axis / 2:g} nm with IF and RF swapped")
 
-    # sum each switch's distances from the centre
+    # sum each switch's distances from the axis
     lookup = {terminals: switch for switch, terminals in SWITCHES.items()}
     distances = defaultdict(list)
     for x, terminals in zip(origins, nets):
         if terminals[0] is None:
             assert terminals[1] == "VSS"
             continue
-        distances[lookup[terminals]].append(abs(2 * x + width - twice_centre) / 2)
+        distances[lookup[terminals]].append(abs(2 * x + width - twice_axis) / 2)
     assert {switch: len(found) for switch, found in distances.items()} == {switch: 4 for switch in SWITCHES}
     sums = {switch: sum(found) for switch, found in distances.items()}
     assert len(set(sums.values())) == 1
     print(f"distance sums per switch {sums}")
+
+
+def test_tracks_order_and_spacing():
+    for height in (SMALL.finger_width, switch_quad.LARGE.finger_width):
+        tracks = switch_quad.tracks(height)
+        names = [name for name, _, _ in tracks]
+        assert names == ["L2", "L1", "R2", "R1", "I1", "I2"]
+        gaps = {upper[0] + "-" + lower[0]: upper[1] - lower[2] for upper, lower in zip(tracks, tracks[1:])}
+        print(f"height {height} nm: tracks {tracks}, gaps {gaps}")
+        assert gaps["L2-L1"] == gaps["R2-R1"] == gaps["I1-I2"] == switch_quad.TRUNK_SPACE
+        assert gaps["L1-R2"] == switch_quad.LO_SPACE
+        spans = dict((name, (low, high)) for name, low, high in tracks)
+        assert spans["R1"][0] > height + 610 and spans["I1"][1] < -610
+
+
+def test_every_net_has_as_many_near_as_far_columns():
+    # count the columns of each net on each track, from the row order alone
+    counts = defaultdict(lambda: defaultdict(int))
+    for position, switch in enumerate(switch_quad.ORDER):
+        for net in SWITCHES[switch]:
+            track, _ = switch_quad.track_of(net, position)
+            counts[net][track] += 1
+    counts = {net: dict(found) for net, found in counts.items()}
+    print(f"columns per track {counts}")
+    for first, second in (("IFP", "IFN"), ("RFP", "RFN"), ("LOP_D", "LON_D")):
+        assert counts[first] == counts[second]
+        assert len(set(counts[first].values())) == 1 and len(counts[first]) == 2
+
+
+def trunk_lengths(cell):
+    # total Metal4 length of each net on each track, trunk parts only
+    lengths = defaultdict(int)
+    for name, low, high in switch_quad.tracks(SMALL.finger_width):
+        for shape in cell.design.rects.values():
+            (x0, y0), (x1, y1) = shape.xy.tolist()
+            if shape.layer[0] == "Metal4" and (y0, y1) == (low, high) and x1 - x0 > high - low:
+                lengths[(shape.netname, name)] += x1 - x0
+    return dict(lengths)
+
+
+def test_layout_pairs_share_each_track_equally(small):
+    lengths = trunk_lengths(small)
+    print(f"trunk lengths {lengths}")
+    for track in ("L1", "L2"):
+        assert lengths[("LOP_D", track)] == pytest.approx(lengths[("LON_D", track)], abs=10)
+    for first, second, tracks in (("RFP", "RFN", ("R1", "R2")), ("IFP", "IFN", ("I1", "I2"))):
+        for track in tracks:
+            assert lengths[(first, track)] == lengths[(second, track)]
+
+
+def test_required_dummies_are_placed(small):
+    names = SMALL.required_dummies()
+    netlist = devices(switch_quad.netlist("switch_quad_small", SMALL))
+    assert len(names) == sum(1 for device in netlist if device[0].startswith("XD")) == 2
+    origins = sorted(instance.xy[0] for instance in small.design.instances.values() if instance.cellname == "nmos")
+    for name in names:
+        x = small.design.instances[name].xy[0]
+        assert x in (origins[0], origins[-1])
+        assert unit_nets(small, x, small.instances[0][3].bbox[1][0])[1] == "VSS"
+    print(f"dummies {names} at both ends of the row")
 
 
 # build

@@ -25,6 +25,18 @@ def placement_grid(name, pitch_x, pitch_y):
         hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0]))
 
 
+def row_grid(name, columns, pitch_x, pitch_y):
+    """Return a laygo2 placement grid whose x points are the given column origins, on the 5 nm grid."""
+    if any(value % GRID for value in list(columns) + [pitch_x, pitch_y]):
+        raise LayoutError(f"columns {columns} or pitch {pitch_x} by {pitch_y} nm are off the {GRID} nm grid")
+    if list(columns) != sorted(set(columns)) or columns[0] != 0:
+        raise LayoutError(f"columns {columns} do not rise from 0")
+    return PlacementGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, columns[-1] + pitch_x], elements=list(columns)),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0]))
+
+
 class Cell:
     """One generated cell: a laygo2 design plus the PCell parameters it places."""
 
