@@ -189,6 +189,83 @@ def test_layout_neighbours_identical(array):
     print(f"{name}: every unit sees {first}")
 
 
+# interleaved arrays
+INTERLEAVED = {"small": CapArrayParams(units=4, width=6500, length=6500, interleaved=True),
+               "mixer": CapArrayParams(units=8, width=9200, length=9200, interleaved=True)}
+
+
+@pytest.mark.parametrize("units", [2, 6, 10])
+def test_interleaved_refuse_unit_count(units):
+    with pytest.raises(LayoutError, match="two rows of an even number"):
+        CapArrayParams(units=units, interleaved=True)
+    print(f"refused interleaved units={units}")
+
+
+def test_interleave_refused_on_ring_array():
+    with pytest.raises(LayoutError, match="only an interleaved array"):
+        cmim_array.interleave(SMALL)
+    print("ring array has no A and B nets")
+
+
+@pytest.mark.parametrize("size", list(INTERLEAVED))
+def test_interleaved_nets_share_centroid(size):
+    params = INTERLEAVED[size]
+    plan = cmim_array.floorplan(params)
+    nets = cmim_array.interleave(params)
+    assert None not in plan.values() and len(plan) == params.units
+    assert params.dummies == 0 and params.required_dummies() == []
+
+    # sum positions and count corners and edge neighbours of each net
+    found = {}
+    for net in "AB":
+        places = [place for place, port in plan.items() if nets[port] == net]
+        corners = sum(1 for column, _ in places if column in (0, params.columns - 1))
+        neighbours = sum(1 for column, row in places for other in ((column - 1, row), (column + 1, row),
+                                                                     (column, 1 - row)) if other in plan)
+        found[net] = (sum(column for column, _ in places), sum(row for _, row in places), corners, neighbours,
+                      len(places))
+    print(f"{size}: {nets}, per net (column sum, row sum, corners, neighbours, units) {found}")
+    assert found["A"] == found["B"]
+    assert found["A"][4] == params.units // 2
+
+
+@pytest.mark.parametrize("size", list(INTERLEAVED))
+def test_interleaved_layout_leads_identical(size):
+    params = INTERLEAVED[size]
+    cell = cmim_array.layout(f"cmim_{size}", params)
+    grid = unit_grid(cell)
+    assert len(grid) == len(cell.instances) == params.units
+
+    # every unit leads straight out of its row with the same shapes
+    shapes = {}
+    for (column, row), (x, y) in grid.items():
+        net = plate_net(cell, x, y, params)
+        shapes[net], flip_x, flip_y = canonical(net_shapes(cell, net), x, y, params)
+        assert flip_y == (row == 0)
+    assert sorted(shapes) == sorted(f"T{number}" for number in range(1, params.units + 1))
+    reference = shapes["T1"]
+    assert all(found == reference for found in shapes.values())
+
+    # cover every unit with the one bottom plate sheet
+    sheet = max((box for layer, box in net_shapes(cell, "B") if layer == "Metal5"),
+                key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    assert all(sheet[0][0] < x and x + params.width < sheet[1][0] and sheet[0][1] < y
+               and y + params.length < sheet[1][1] for x, y in grid.values())
+    print(f"{size}: {params.units} units, leads alike, one sheet {sheet}")
+
+
+def test_ring_array_lists_its_dummies():
+    for params in (SMALL, LARGE):
+        names = params.required_dummies()
+        assert len(names) == params.dummies
+        cell = cmim_array.layout("cmim", params)
+        placed = {name: instance for name, instance in cell.design.instances.items()}
+        for name in names:
+            x, y = (int(v) for v in placed[name].xy)
+            assert plate_net(cell, x, y, params) == "B"
+        print(f"{params.units} units: {len(names)} dummies listed and placed on B")
+
+
 # hand calculation against the bench
 def kit_ngspice():
     root = os.environ.get("PDK_ROOT")

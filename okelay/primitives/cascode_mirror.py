@@ -82,6 +82,12 @@ class CascodeMirrorParams:
         half = ["out"] * (self.output_units // 2)
         return half + ["in"] * self.input_units + half
 
+    def required_dummies(self):
+        """Names of the dummy units that both rows must hold, left end first."""
+        count = len(self.order()) + 2 * self.dummies
+        ends = list(range(self.dummies)) + list(range(count - self.dummies, count))
+        return [f"{row}{column}" for column in ends for row in "BC"]
+
 
 # Run the bottom devices at 3 um and about 0.3 V overdrive. At 1 um and 0.15
 # to 0.2 V both saturation voltages no longer fit under the bottom gate voltage

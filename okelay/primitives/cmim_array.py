@@ -17,17 +17,24 @@ UPPER, LOWER = 2, 1
 
 @dataclass(frozen=True)
 class CapArrayParams:
-    """Signal unit count and the size of one unit, in nm."""
+    """Signal unit count and the size of one unit, in nm.
+
+    The default arrangement holds groups of 2 x 2 units in a ring of dummies.
+    An interleaved array has two rows and no dummy: half the units form net A
+    and half net B, about one centroid, and every unit leads straight out of
+    its row."""
 
     units: int = 4
     width: int = 6500
     length: int = 6500
+    interleaved: bool = False
 
     def __post_init__(self):
         if self.units < 4 or self.units % 4:
-            raise LayoutError(
-                f"{self.units} units do not split into groups of 2 x 2, the only arrangement"
-                " in which every unit leads straight out of the array")
+            arrangement = ("two rows of an even number of units each, half of each row on one net"
+                           if self.interleaved else
+                           "groups of 2 x 2, the only arrangement in which every unit leads straight out of the array")
+            raise LayoutError(f"{self.units} units do not split into {arrangement}")
         for name, value in (("width", self.width), ("length", self.length)):
             if value < rule("MIM.a"):
                 raise LayoutError(
@@ -45,12 +52,20 @@ class CapArrayParams:
         return self.units // 4
 
     @property
+    def rows(self):
+        return 2 if self.interleaved else ROWS
+
+    @property
     def columns(self):
-        return 3 * self.groups + 1
+        return self.units // 2 if self.interleaved else 3 * self.groups + 1
 
     @property
     def dummies(self):
-        return self.columns * ROWS - self.units
+        return self.columns * self.rows - self.units
+
+    def required_dummies(self):
+        """Names of the dummy units that the array must hold."""
+        return [f"C{column}_{row}" for (column, row), port in sorted(floorplan(self).items()) if port is None]
 
     def unit_params(self):
         return {"w": pcells.um(self.width), "l": pcells.um(self.length)}
@@ -94,6 +109,12 @@ def floorplan(params):
     """Port of every unit position, None for a dummy, keyed by (column, row)."""
     plan = {}
     number = 1
+    if params.interleaved:
+        for row in (1, 0):
+            for column in range(params.columns):
+                plan[(column, row)] = f"T{number}"
+                number += 1
+        return plan
     for row in (UPPER, LOWER):
         for column in range(params.columns):
             if column % 3:
@@ -103,6 +124,18 @@ def floorplan(params):
         for row in range(ROWS):
             plan.setdefault((column, row), None)
     return plan
+
+
+def interleave(params):
+    """Net (A or B) of every port of an interleaved array.
+
+    The lower row holds A on its left half and B on its right, the upper row
+    the reverse, so both nets share the array's centre and each has one corner
+    unit in every row."""
+    if not params.interleaved:
+        raise LayoutError("only an interleaved array splits its units into two nets")
+    half = params.columns // 2
+    return {port: "AB"[(column < half) == (row == 1)] for (column, row), port in floorplan(params).items()}
 
 
 def netlist(name, params):
@@ -130,7 +163,9 @@ def _spacing(params):
 
 
 def layout(name, params):
-    """Draw the array: groups of 2 x 2 signal units in a ring of shorted dummies."""
+    """Draw the array: groups of 2 x 2 signal units in a ring of shorted dummies, or two interleaved rows."""
+    if params.interleaved:
+        return _interleaved_layout(name, params)
     cell = Cell(name)
     unit = params.unit_params()
     mim, plate = unit_shapes(params)
@@ -191,6 +226,45 @@ def layout(name, params):
     right = xs[-1] + mim[1][0] + rule("MIM.c")
     cell.rect("Metal5", ((left, bottom), (right, top)), "B")
     middle = snap((bottom + top) // 2)
+    cell.pin("B", "Metal5", ((left, middle - LEAD // 2), (left + rule("MIM.c"), middle + LEAD // 2)))
+    return cell
+
+
+def _interleaved_layout(name, params):
+    """Draw two rows of units, each with a lead straight out of its row."""
+    cell = Cell(name)
+    unit = params.unit_params()
+    mim, plate = unit_shapes(params)
+    narrow, _, offset = _spacing(params)
+    pitch_x, pitch_y = params.width + narrow, params.length + narrow
+
+    # Place units
+    for column in range(params.columns):
+        for row in range(params.rows):
+            cell.place_at("cmim", unit, (column * pitch_x, row * pitch_y), name=f"C{column}_{row}")
+
+    # Run every lead out of its row, centred on its unit, and end it where a
+    # bar across the lead ends keeps clear of every MIM and top plate
+    top = pitch_y + mim[1][1] + offset + LEAD
+    bottom = mim[0][1] - offset - LEAD
+    for (column, row), port in floorplan(params).items():
+        x, y = column * pitch_x, row * pitch_y
+        centre = snap(x + (plate[0][0] + plate[1][0]) // 2 - LEAD // 2)
+        lead = (centre, centre + LEAD)
+        if row:
+            cell.rect("TopMetal1", ((lead[0], y + plate[0][1]), (lead[1], top)), port)
+            cell.pin(port, "TopMetal1", ((lead[0], top - LEAD), (lead[1], top)))
+        else:
+            cell.rect("TopMetal1", ((lead[0], bottom), (lead[1], y + plate[1][1])), port)
+            cell.pin(port, "TopMetal1", ((lead[0], bottom), (lead[1], bottom + LEAD)))
+
+    # Join all bottom plates on one Metal5 sheet
+    left = mim[0][0] - rule("MIM.c")
+    right = (params.columns - 1) * pitch_x + mim[1][0] + rule("MIM.c")
+    low = mim[0][1] - rule("MIM.c")
+    high = pitch_y + mim[1][1] + rule("MIM.c")
+    cell.rect("Metal5", ((left, low), (right, high)), "B")
+    middle = snap((low + high) // 2)
     cell.pin("B", "Metal5", ((left, middle - LEAD // 2), (left + rule("MIM.c"), middle + LEAD // 2)))
     return cell
 

@@ -85,6 +85,11 @@ class DiffPairParams:
         return {"w": pcells.um(self.width // UNITS), "l": pcells.um(self.length),
                 "ng": self.fingers // UNITS}
 
+    def required_dummies(self):
+        """Names of the dummy units that the row must hold, left end first."""
+        count = len(ORDER) + 2 * self.dummies
+        return [f"U{column}" for column in list(range(self.dummies)) + list(range(count - self.dummies, count))]
+
 
 SMALL = DiffPairParams()
 LARGE = DiffPairParams(width=16000, fingers=16)

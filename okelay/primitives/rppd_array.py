@@ -32,6 +32,11 @@ class ResistorArrayParams:
     def unit_params(self):
         return {"w": pcells.um(self.width), "l": pcells.um(self.length), "b": 0, "ps": "0.18u"}
 
+    def required_dummies(self):
+        """Names of the dummy units that the array must hold, left end first."""
+        count = self.units + 2 * self.dummies
+        return [f"R{column}" for column in list(range(self.dummies)) + list(range(count - self.dummies, count))]
+
 
 SMALL = ResistorArrayParams()
 LARGE = ResistorArrayParams(units=4)

@@ -27,6 +27,7 @@ RULES = {
     "Mn.a": 200,
     "Mn.b": 210,
     "Mn.e": 240,     # Metal(n) space next to a line wider than 0.39 um
+    "Mn.f": 600,     # Metal(n) space next to a line wider than 5 um over a run of more than 10 um
     "V1.a": 190,
     "V1.b": 220,
     "V1.b1": 290,    # Via1 space in arrays of more than 3 by 3
