@@ -1,8 +1,20 @@
 """Ring mixer with its RC load"""
 
 import re
+from collections import Counter
+
+import pytest
 
 from okelay.blocks import ring_mixer
+from okelay.primitives import cmim_array, switch_quad
+
+SWAP = {"IFP": "IFN", "IFN": "IFP", "RFP": "RFN", "RFN": "RFP"}
+
+
+@pytest.fixture(scope="module", params=["DEFAULT", "WIDE"])
+def mixer(request):
+    params = getattr(ring_mixer, request.param)
+    return params, ring_mixer.layout("ring_mixer", params)
 
 
 def test_netlist():
@@ -16,16 +28,52 @@ def test_netlist():
     caps = re.search(r"^XC (.*) ring_mixer_cmim$", text, re.M).group(1).split()
     assert caps.count("IFP") == caps.count("IFN") == ring_mixer.DEFAULT.load.caps_per_side
     assert caps[-1] == "VSS"
-    assert re.search(r"^XR IFP VSS IFN VSS VSS ring_mixer_rppd$", text, re.M)
+    assert re.search(r"^XR IFN VSS IFP VSS VSS ring_mixer_rppd$", text, re.M)
 
 
-def test_layout_ports():
-    cell = ring_mixer.layout("ring_mixer", ring_mixer.DEFAULT)
+def test_netlist_follows_interleave():
+    array = ring_mixer.capacitors(ring_mixer.DEFAULT)
+    text = ring_mixer.netlist("ring_mixer", ring_mixer.DEFAULT)
+    caps = re.search(r"^XC (.*) ring_mixer_cmim$", text, re.M).group(1).split()
+    nets = cmim_array.interleave(array)
+    expected = [ring_mixer.NETS[nets[port]] for port in cmim_array.ports(array)[:-1]]
+    print(f"top plates {caps[:-1]}")
+    assert caps[:-1] == expected
+
+
+def test_layout_ports(mixer):
+    params, cell = mixer
     labels = [name for name, _, _ in cell.labels]
     print(f"labels: {labels}")
     assert sorted(labels) == sorted(ring_mixer.PORTS)
     names = [sub.name for sub, _ in cell.subcells]
-    assert names == ["switch_quad_small", "ring_mixer_rppd", "ring_mixer_cmim"]
+    assert names == [params.quad_name, "ring_mixer_cmim", "ring_mixer_rppd"]
+
+
+def test_load_mirrors_with_pairs_swapped(mixer):
+    # every shape the mixer draws itself has its mirror image, with IF and RF swapped as in the quad
+    params, cell = mixer
+    axis = switch_quad.axis(params.quad)
+    shapes = Counter()
+    for shape in cell.design.rects.values():
+        (x0, y0), (x1, y1) = (tuple(int(v) for v in corner) for corner in shape.xy)
+        shapes[(shape.layer[0], shape.netname, x0, y0, x1, y1)] += 1
+    unmatched = []
+    for (layer, net, x0, y0, x1, y1), count in shapes.items():
+        mirrored = (layer, SWAP.get(net, net), 2 * axis - x1, y0, 2 * axis - x0, y1)
+        if shapes[mirrored] != count:
+            unmatched.append((layer, net, x0, y0, x1, y1))
+    print(f"{sum(shapes.values())} shapes, {len(unmatched)} without a mirror image")
+    assert not unmatched
+
+    # and the load's arrays stand on the axis
+    for sub, (x, y) in cell.subcells[1:]:
+        (left, _), (right, _) = sub.bbox()
+        if sub.name.endswith("_rppd"):
+            pins = {name: box for name, _, box in sub.labels}
+            left, right = pins["A1"][0][0], pins["A2"][1][0]
+        assert 2 * x + left + right == 2 * axis
+    print(f"load arrays centred on x = {axis} nm")
 
 
 def test_wide_uses_large_quad():
