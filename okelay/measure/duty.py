@@ -108,26 +108,32 @@ def supply_current_ma(time: np.ndarray, current: np.ndarray, start: float, stop:
 
 def measure(path: str | Path, vdd: float, period: float = PERIOD, columns: Sequence[str] = COLUMNS,
             sign: float = SUPPLY_SIGN) -> dict[str, float]:
+    path = Path(path)
+    if path.is_dir():
+        path = path / RECORD
+    time, vectors = read_wrdata(path, columns)
+    return measure_vectors(time, vectors, vdd, period, columns, sign, str(path))
+
+
+def measure_vectors(time: np.ndarray, vectors: dict[str, np.ndarray], vdd: float, period: float = PERIOD,
+                    columns: Sequence[str] = COLUMNS, sign: float = SUPPLY_SIGN,
+                    where: str = "record") -> dict[str, float]:
     if not vdd > 0.0 or not math.isfinite(vdd):
         raise MeasureError(f"supply {vdd} V is not a positive voltage")
     if len(columns) != 3:
         raise MeasureError(f"columns {list(columns)} must name LOP, LON and the supply current")
-    path = Path(path)
-    if path.is_dir():
-        path = path / RECORD
     positive, negative, supply = columns
-    time, vectors = read_wrdata(path, columns)
 
     # measure both phases at half the supply
     threshold = vdd / 2.0
-    lop = duty_cycle(time, vectors[positive], threshold, period, name=f"{path}: {positive}")
-    lon = duty_cycle(time, vectors[negative], threshold, period, name=f"{path}: {negative}")
+    lop = duty_cycle(time, vectors[positive], threshold, period, name=f"{where}: {positive}")
+    lon = duty_cycle(time, vectors[negative], threshold, period, name=f"{where}: {negative}")
 
     # average the current over the whole LOP periods
     try:
         idd = supply_current_ma(time, vectors[supply], lop.start, lop.stop, sign)
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+        raise MeasureError(f"{where}: {error}") from None
     return {"duty_lop_pct": lop.duty_pct, "duty_lon_pct": lon.duty_pct, "idd_ma": idd}
 
 
