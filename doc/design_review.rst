@@ -4,11 +4,11 @@ Design review
 The design review of the first release raised nine findings against okelay
 architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
-okelay architecture, section Order of work, land. Steps 1 and 2 (the switch
-quad, the arrays and the ring mixer) are done and step 3 (the LO limiter) is
-under way, so many of the covering tests belong to later steps. Every open item is held in
-the pending list under the ``okelay:`` key named in its row, and you can follow
-it there until its step closes it.
+okelay architecture, section Order of work, land. Steps 1, 2 and 4 (the
+switch quad, the arrays, the ring mixer and its balanced floorplan) are done
+and step 3 (the LO limiter) is under way, so many of the covering tests belong
+to later steps. Every open item is held in the pending list under the key
+named in its row, and you can follow it there until its step closes it.
 
 The checks that exist so far are the unit tests under ``tests/`` and the
 signoff configurations ``signoff/primitives.toml`` and
@@ -105,19 +105,21 @@ Findings
        above 70 dB. About 1.2 fF of unmatched coupling from the LO drive nets
        into IFP and IFN (6 to 15 um of unmatched parallel Metal2) then takes
        every sample below 40 dB.
-     - LOP_D and LON_D are routed as mirror images about the axis of the
-       quad and shielded with VSS, so that each IF net sees both phases
-       equally. The unmatched LO-to-IF coupling in the extracted netlist is
-       budgeted at 1 fF and held by an own check.
-     - The own check of extracted coupling capacitance with a case just past
-       1 fF, the isolation Monte Carlo and the half-width fault (step 4). The
-       mixer core with an ideal LO already puts the LO at IF 70.7 dB below
-       the gate drive at tt, and 55.9 dB below it with switch M1 at half
-       width (Ring mixer, section Mixer core with an ideal LO). The 70.7 dB
-       comes from ``IFP`` running beside the LO trunks of the quad. A VSS
-       shield trunk between them lowered it to 62.3 dB and was taken out
-       again, so the LO routing still needs a balanced scheme.
-     - Open. Pending as ``okelay:lo_coupling_check``.
+     - The quad maps onto itself under a mirror that swaps IFP with IFN and
+       RFP with RFN, so each IF net sees both LO phases alike, and no IF
+       conductor runs beside an LO conductor (finding 10). The LO-to-IF
+       coupling in the extracted netlist is held to 1 fF by own rows.
+     - The rows ``lo_if_coupling_differential`` and
+       ``lo_if_coupling_common`` of ``signoff/rx_mixer_ci.toml`` on the
+       extracted ring mixer, whose measurement
+       (``okelay.measure.balance``) is tested with cases at 0.98 and 1.02 fF
+       in ``tests/test_balance.py``. The schematic limiter driving the
+       extracted ring mixer puts the LO 83.3 dB below the limiter input at
+       tt and 59.5 dB in the worst of 10 samples, and 29.7 dB with switch M1
+       at half width (Ring mixer, section LO leakage with the limiter). The
+       isolation row on the whole block follows with the block.
+     - Coupling rows met. The block's isolation row is open under
+       ``rx_mixer_ci:spec:lo_if_isolation``.
    * - 5
      - CI time
      - medium
@@ -244,3 +246,76 @@ arithmetic of the case itself.
        Where Magic's netlist cannot be simulated, a ``tool:`` row stays
        open.
      - Not built yet. Pending as ``okelay:both_extractions``.
+
+Findings after the first cells
+------------------------------
+
+A layout and circuit audit of the first cells, and a random draw of small
+faults, found the following in the ring mixer. The table keeps the numbering
+of the project's review record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 9 6 30 28 24 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - 10
+     - Quad floorplan leaks LO into IFP alone
+     - high
+     - The LO trunks lay beside ``IFP``, and all sixteen gate columns ran
+       under ``IFP`` and ``RFP``. Extracted, ``IFP`` had 9.36 fF to
+       ``LOP_D`` and 8.19 fF to ``LON_D``, and ``IFN`` 0.31 fF and 0.30 fF.
+       The schematic limiter driving the extracted mixer gave 44.6 dB of
+       isolation at tt and 43.9 dB in the worst of 10 samples.
+     - LO trunks outermost on the gate side, RF trunks between them and the
+       row, both IF trunks below the row. The right half of the row is the
+       left half mirrored with IFP and IFN, RFP and RFN swapped, and each
+       pair of trunks changes tracks so that every net has as many near as
+       far columns (Switch quad, section Arrangement).
+     - The five coupling and balance rows on the extracted ``ring_mixer``
+       (0.0, 0.0, 0.07, 0.27 and 0.19 fF) and on ``ring_mixer_wide``, and
+       the limiter bench on the extracted mixer (83.3 dB at tt, 59.5 dB
+       worst of 10 samples). ``tests/test_switch_quad.py`` checks the mirror
+       symmetry with swapped nets and the equal counts of near and far
+       columns.
+     - Done.
+   * - 12
+     - IF capacitors not common-centroid, mostly dummies
+     - medium
+     - Every ``IFP`` unit sat in the upper row and every ``IFN`` unit in the
+       lower. 20 of 28 units were dummies, and the array took 3,814 of the
+       mixer's 7,543 um2.
+     - The interleaved mode of ``cmim_array``: two rows, ``IFP`` on the left
+       of the lower row and the right of the upper, ``IFN`` the reverse,
+       with no dummy. Each net has one corner unit in each row. The array
+       hangs below the quad over the resistors, mirrored about the quad's
+       axis with IFP and IFN swapped. Every primitive's parameter object
+       lists the dummies it requires.
+     - ``tests/test_cmim_array.py`` (both nets share the centroid, the
+       corners and the neighbour count, and every lead is drawn alike),
+       ``tests/test_ring_mixer.py`` (every shape of the load has its mirror
+       image on the other IF net), ``tests/test_dummies.py``, and the IF
+       pair balance row. ``ring_mixer`` is 2,438 um2.
+     - Done. The layout rule check that reads the dummy lists follows with
+       the guard ring.
+   * - 14
+     - Random-draw survivor
+     - medium
+     - Moving the ``IFP`` Metal5 riser of the IF load onto the span of the
+       ``IFN`` trunk added 3.7 fF to ``IFP`` and 2.6 fF to ``IFN``, and
+       passed DRC, LVS, the unit tests and every CI row.
+     - The pair balance rows, with the same change to the new load kept as
+       a planted case (``tests/faults/if_riser_on_ifn.patch``: the Metal5
+       feed of the upper ``IFP`` bar runs on past its trunk over the ``IFN``
+       trunk).
+     - The ``[[fault]]`` entry against ``spec:if_pair_balance`` in the
+       short and the full form. The moved feed adds about 1.0 fF to each
+       net, nearly all of it between the two, which the row cancels by its
+       definition. The imbalance moves from 0.07 fF to 0.20 fF.
+     - Missed, and listed in ``signoff/pending``.

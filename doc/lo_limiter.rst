@@ -60,7 +60,10 @@ Results on the schematic
 The layout of the limiter is not drawn yet, so the bench ``limiter_core``
 runs the limiter from its schematic, driving the gates of the extracted
 ``ring_mixer``. The duty cycle is the high time at vdd/2 of each drive net,
-averaged over ten LO periods after 20 ns.
+averaged over ten LO periods after 20 ns. The tables below were made with the
+first floorplan of the ring mixer. The same bench also gives the LO leakage at
+IF, which is recorded with the ring mixer's floorplan (Ring mixer, section LO
+leakage with the limiter).
 
 .. list-table:: ``signoff sim signoff/rx_mixer.toml limiter_core`` at commit 776065c, 2026-12-22
    :header-rows: 1

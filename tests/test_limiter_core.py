@@ -145,7 +145,7 @@ def test_floor_takes_the_largest_bin(tmp_path):
         time = transient_time()
         values = tone(time, 1e-3) + tone(time, low, 0.8e9) + tone(time, high, 1.3e9)
         spectrum = limiter_core.sp.coherent_spectrum(time, values, 20e-9, 10e-9, 8192)
-        level = limiter_core.floor(spectrum, LO)
+        level = limiter_core.sp.floor(spectrum, LO)
         print(f"spurs of {low:g} V at 0.8 GHz and {high:g} V at 1.3 GHz: floor {level:.4g} V")
         assert level == pytest.approx(max(low, high), rel=1e-3)
 

@@ -67,3 +67,33 @@ def test_missing_record(tmp_path):
     with pytest.raises(MeasureError):
         mixer_core.measure(tmp_path)
     assert mixer_core.main([str(tmp_path)]) == 1
+
+
+# leakage against the bins beside the LO
+@pytest.mark.parametrize("below_db, passes", [(20.1, True), (19.9, False)])
+def test_leakage_floor_margin(tmp_path, below_db, passes):
+    # 1 uV of leakage with a spur 2.5 MHz off the LO, just above or just below the margin
+    time = grid()
+    drive = 1.53 * np.sin(2 * math.pi * 1e9 * time)
+    spur = 1e-6 * 10 ** (-below_db / 20)
+    leak = 1e-6 * np.sin(2 * math.pi * 1e9 * time) + spur * np.sin(2 * math.pi * 1.0025e9 * time)
+    path = tmp_path / "lo.txt"
+    write(path, mixer_core.LO_COLUMNS, time, [drive / 2, -drive / 2, leak / 2, -leak / 2])
+    if passes:
+        figure = mixer_core.leakage_db(path)
+        print(f"spur {below_db} dB below: {figure:.3f} dB")
+        assert figure == pytest.approx(20 * math.log10(1.53e6), abs=0.01)
+    else:
+        with pytest.raises(MeasureError, match="20 dB above the largest other bin"):
+            mixer_core.leakage_db(path)
+        print(f"spur {below_db} dB below: refused")
+
+
+def test_leakage_refused_without_leak(tmp_path):
+    time = grid()
+    drive = 1.53 * np.sin(2 * math.pi * 1e9 * time)
+    path = tmp_path / "lo.txt"
+    write(path, mixer_core.LO_COLUMNS, time, [drive / 2, -drive / 2, 0 * time, 0 * time])
+    with pytest.raises(MeasureError, match="above the largest other bin"):
+        mixer_core.leakage_db(path)
+    print("no IF component: refused")

@@ -26,14 +26,6 @@ POINTS = 8192
 FLOOR_MARGIN_DB = 40.0
 
 
-def floor(spectrum: sp.Spectrum, lo: float) -> float:
-    cycles = sp.cycles_in_window(lo, spectrum.window, "LO")
-    if cycles < 2:
-        raise MeasureError("a window shorter than two LO periods leaves no bin to read the floor from")
-    near = np.abs(spectrum.amplitudes[1:2 * cycles])
-    return float(np.delete(near, cycles - 1).max())
-
-
 def leakage_db(time: np.ndarray, vectors: dict[str, np.ndarray], start: float = START, window: float = WINDOW,
                points: int = POINTS, lo: float = LO, where: str = "record") -> float:
     """Differential LO at the limiter inputs over differential IF, both at the LO frequency."""
@@ -43,7 +35,7 @@ def leakage_db(time: np.ndarray, vectors: dict[str, np.ndarray], start: float = 
         output = sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points)
         drive = sp.tone_amplitude(inputs, lo)
         leak = sp.tone_amplitude(output, lo)
-        noise = floor(output, lo)
+        noise = sp.floor(output, lo)
     except MeasureError as error:
         raise MeasureError(f"{where}: {error}") from None
 

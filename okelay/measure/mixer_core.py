@@ -10,6 +10,11 @@ from okelay.measure import MeasureError, command
 from okelay.measure import spectrum as sp
 
 START = 40e-9
+
+# The bins beside the LO hold what is left of the RF pins settling through
+# their coupling capacitors. Refuse a leakage less than 20 dB above them,
+# where they could move the figure by more than 0.92 dB.
+FLOOR_MARGIN_DB = 20.0
 COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(sp)", "v(sn)")
 LO_COLUMNS = ("v(lop)", "v(lon)", "v(ifp)", "v(ifn)")
 
@@ -32,9 +37,15 @@ def leakage_db(path, start=START, window=sp.WINDOW, points=sp.POINTS, lo=sp.LO):
     """Differential gate drive over differential IF, both at the LO frequency."""
     time, vectors = sp.read_wrdata(path, LO_COLUMNS)
     drive = sp.tone_amplitude(sp.differential_spectrum(time, vectors, "v(lop)", "v(lon)", start, window, points), lo)
-    output = sp.tone_amplitude(sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points), lo)
-    if output <= 0.0:
-        raise MeasureError(f"{path}: no IF component at the LO frequency")
+    spectrum = sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points)
+    output = sp.tone_amplitude(spectrum, lo)
+    try:
+        noise = sp.floor(spectrum, lo)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if output <= 0.0 or output < noise * 10 ** (FLOOR_MARGIN_DB / 20):
+        raise MeasureError(f"{path}: IF component at the LO frequency of {output:.3g} V is not "
+                           f"{FLOOR_MARGIN_DB:g} dB above the largest other bin below twice the LO, {noise:.3g} V")
     return 20 * math.log10(drive / output)
 
 

@@ -169,6 +169,15 @@ def tone_amplitude(spectrum: Spectrum, frequency: float) -> float:
     return float(abs(spectrum.amplitudes[index]))
 
 
+def floor(spectrum: Spectrum, frequency: float) -> float:
+    """Largest bin between DC and twice a tone, the tone's own bin left out."""
+    cycles = cycles_in_window(frequency, spectrum.window, "tone")
+    if cycles < 2:
+        raise MeasureError("a window shorter than two periods of the tone leaves no bin to read the floor from")
+    near = np.abs(spectrum.amplitudes[1:2 * cycles])
+    return float(np.delete(near, cycles - 1).max())
+
+
 def differential_spectrum(time: np.ndarray, vectors: dict[str, np.ndarray], positive: str, negative: str,
                           start: float, window: float, points: int) -> Spectrum:
     try:

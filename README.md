@@ -38,13 +38,13 @@ The limits files are copies of the locked specification and are never edited her
 
 | Cell | Contents | Configuration |
 | --- | --- | --- |
-| `switch_quad_small` | four sg13_lv_nmos switches of 20 um by 0.13 um in 8 fingers, in a mirrored row with dummies, inside a ptap ring | primitives |
+| `switch_quad_small` | four sg13_lv_nmos switches of 20 um by 0.13 um in 8 fingers, in a row that mirrors onto itself with IFP and IFN, RFP and RFN swapped, with dummies, inside a ptap ring | primitives |
 | `switch_quad_large` | the same at 40 um in 8 fingers of 5 um | primitives |
 | `rppd_array_small` | two rppd units of 1 um by 7.5 um (about 2 kohm) with a dummy at each end, in a ptap ring | primitives |
 | `rppd_array_large` | the same with four units | primitives |
 | `cmim_array_small` | a 2 by 2 group of 6.5 um cap_cmim units inside a ring of dummy units | primitives |
 | `cmim_array_large` | two such groups | primitives |
-| `ring_mixer` | `switch_quad_small` with the IF load (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS) | rx_mixer, rx_mixer_ci |
+| `ring_mixer` | `switch_quad_small` with the IF load below it (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS, the capacitors interleaved over the resistors) | rx_mixer, rx_mixer_ci |
 | `ring_mixer_wide` | the ring mixer with `switch_quad_large` | primitives |
 | `diff_pair_small` | an interdigitated sg13_lv_nmos pair of 8 um by 0.35 um per side with dummies, in a ptap ring | primitives |
 | `diff_pair_large` | the same at 16 um per side | primitives |
@@ -81,9 +81,10 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `pair_small`, `pair_large` | differential pairs | `offset_mv` | printed by the deck |
 | `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
-| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
+| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma`, `lo_if_db` (LO at the limiter inputs over LO at IF) | `okelay.measure.limiter_core` |
+| `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-`mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
+The balance benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. `mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
 
 ## Tests
 
@@ -94,8 +95,9 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
 | `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
 | `output_pmos.patch`: the PMOS of the buffer that drives `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block and its limiter bench exist |
+| `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 
-The last two patches were applied to copies of the project for the figures in `doc/ring_mixer.rst` and `doc/lo_limiter.rst`. Their `[[fault]]` entries come with the block's benches.
+The half-width and output PMOS patches were applied to copies of the project for the figures in `doc/ring_mixer.rst` and `doc/lo_limiter.rst`. Their `[[fault]]` entries come with the block's benches.
 
 ## CI
 
