@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all build check test signoff-primitives signoff-ci signoff-full clean
+.PHONY: all build check test signoff-primitives signoff-ci signoff-full stage-mc clean
 
 all: build signoff-ci
 
@@ -32,6 +32,14 @@ check: build
 signoff-full: build
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/rx_mixer.toml
+
+# Monte Carlo of the limiter at tt, mismatch drawn in one group of stages at a time
+stage-mc: build
+	$(PYTHON) -m okelay.blocks.lo_limiter build/spice/stages
+	@for group in $$($(PYTHON) -c "from okelay.blocks.lo_limiter import GROUPS; print(*GROUPS)"); do \
+		$(SIGNOFF) sim signoff/rx_mixer.toml limiter_core --corner tt --samples 40 \
+			-D limiter_schematic=build/spice/stages/$$group/lo_limiter.spice --out build/stage_mc/$$group || exit 1; \
+	done
 
 clean:
 	rm -rf build

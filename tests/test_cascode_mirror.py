@@ -125,3 +125,19 @@ echo "ratio_error_pct = $&error" >> op.txt
 
     print(f"ratio error at tt: {values['ratio_error_pct']:.3f} %")
     assert values["ratio_error_pct"] < 1.0
+
+
+# single-row mode
+def test_mirror_without_cascodes():
+    params = CascodeMirrorParams(width=10000, length=1000, cascode=False)
+    netlist = cascode_mirror.netlist("tail", params)
+    devices = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    units = [words for words in devices if not words[0].startswith("XD")]
+    print(f"{len(units)} units, {len(devices) - len(units)} dummies, dummies listed {params.required_dummies()}")
+    assert len(units) == params.input_units * (1 + params.ratio)
+    assert all(words[2] == "IIN" and words[3] == "VSS" for words in units)
+    assert {words[1] for words in units} == {"IIN", "IOUT"}
+    assert "rppd" not in netlist
+    assert len(devices) - len(units) == len(params.required_dummies()) == 2 * params.dummies
+    with pytest.raises(LayoutError, match="not drawn yet"):
+        cascode_mirror.layout("tail", params)

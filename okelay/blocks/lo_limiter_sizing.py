@@ -63,13 +63,61 @@ STAGES = (
 REFERENCE_A = 50e-6
 REFERENCES = 5
 CONVERTER_A = 2 * 150e-6
-DIVIDER_A = 12e-6
+DIVIDER_UM = (18.75, 7.5, 48.75)      # rppd 0.5 um wide, vdd to vcm to vcc to ground
+DIVIDER_OHM_PER_UM = RPPD_SHEET_OHM / 0.5
 GATE_LOAD_F = 110e-15
 INTERNAL_F = 60e-15
 
+# AC coupling between stages: a cap_cmim in series and an rppd to the common mode
+CMIM_F_PER_UM2 = 1.5e-15              # CMIMA, section 2.12 MIM Capacitor
+CMIM_F_PER_UM = 40e-18                # CMIMP
+COUPLING_SIDE_UM = 10.0
+COUPLING_RESISTOR_UM = 40.0
+PAIR_INPUT_F = 30e-15                 # gate of an 8 um by 0.35 um pair side with its Miller share
+
+# Converter offset, pairs of 16 um by 0.35 um
+CONVERTER_W_UM = 16.0
+CONVERTER_L_UM = 0.35
+PMOS_DELVTO_V_UM = 2.2e-3             # the kit's sg13_lv_pmos threshold mismatch
+CONVERTER_INPUT_V = 0.25              # peak differential at the converter, tt
+
+
+def coupling_capacitance_f(side_um=COUPLING_SIDE_UM):
+    return CMIM_F_PER_UM2 * side_um ** 2 + CMIM_F_PER_UM * 4 * side_um
+
+
+def coupling_corner_hz():
+    resistance = RPPD_SHEET_OHM * COUPLING_RESISTOR_UM / 0.5
+    return 1 / (2 * math.pi * resistance * coupling_capacitance_f())
+
+
+def coupling_loss():
+    capacitance = coupling_capacitance_f()
+    return capacitance / (capacitance + PAIR_INPUT_F)
+
+
+def common_modes(vdd):
+    """Input common mode of the gain stages and of the converters at a supply."""
+    top, middle, bottom = DIVIDER_UM
+    total = top + middle + bottom
+    return vdd * (middle + bottom) / total, vdd * bottom / total
+
+
+def converter_offset_sigma_v():
+    """Offset sigma of one converter referred to its input: its NMOS pair and its PMOS mirror."""
+    area = CONVERTER_W_UM * CONVERTER_L_UM
+    nmos = math.sqrt(2) * DELVTO_V_UM / math.sqrt(area)
+    pmos = math.sqrt(2) * PMOS_DELVTO_V_UM / math.sqrt(area)
+    return math.sqrt(nmos ** 2 + pmos ** 2)
+
+
+def saturation_floor_v(temperature_c):
+    """Vds of a tail device in weak inversion at 50 mV past the model's saturation voltage (about 5 kT/q)."""
+    return 5 * THERMAL_V * (temperature_c + 273.15) / 300.15 + 0.05
+
 
 def input_offset_sigma_v(stages=STAGES):
-    """Offset sigma of the chain referred to its input, each stage divided by the gain before it."""
+    """Offset sigma of a DC-coupled chain referred to its input, each stage divided by the gain before it."""
     total, gain = 0.0, 1.0
     for stage in stages:
         total += (stage.offset_sigma_v() / gain) ** 2
@@ -77,13 +125,14 @@ def input_offset_sigma_v(stages=STAGES):
     return math.sqrt(total)
 
 
-def duty_per_volt():
-    """Duty shift in percent per volt of input offset, for a sine of the LO amplitude."""
-    return 100 / (math.pi * 2 * LO_AMPLITUDE_V)
+def duty_per_volt(amplitude=LO_AMPLITUDE_V):
+    """Duty shift in percent per volt of offset, for a sine of the given amplitude on each pin."""
+    return 100 / (math.pi * 2 * amplitude)
 
 
 def supply_current_a(vdd=1.2):
-    static = sum(stage.tail_a for stage in STAGES) + CONVERTER_A + REFERENCES * REFERENCE_A + DIVIDER_A
+    divider = vdd / (sum(DIVIDER_UM) * DIVIDER_OHM_PER_UM)
+    static = sum(stage.tail_a for stage in STAGES) + CONVERTER_A + REFERENCES * REFERENCE_A + divider
     switching = 2 * (GATE_LOAD_F + INTERNAL_F) * vdd * LO_HZ
     return static, switching
 
@@ -98,12 +147,28 @@ def main():
               f"{stage.gain_at(LO_HZ):8.2f} {stage.offset_sigma_v() * 1e3:16.2f}")
     print()
 
-    sigma = input_offset_sigma_v()
-    print(f"  input-referred offset sigma {sigma * 1e3:.2f} mV (threshold mismatch, {DELVTO_V_UM * 1e3:g} mV um per device)")
-    print(f"  duty shift                  {duty_per_volt() / 1e3:.3f} % per mV, so {sigma * duty_per_volt():.2f} % sigma")
-    print(f"  length sigma                {LENGTH_SIGMA_M * 1e9:g} nm per instance, {LENGTH_SIGMA_M / 0.35e-6 * 100:.2f} % at 0.35 um")
+    # Coupling between the stages
+    print(f"  coupling          {coupling_capacitance_f() * 1e15:.0f} fF cap_cmim of {COUPLING_SIDE_UM:g} um,"
+          f" corner {coupling_corner_hz() / 1e6:.0f} MHz, {20 * math.log10(coupling_loss()):.1f} dB"
+          " into the next pair")
+
+    # Duty budget
+    chain = input_offset_sigma_v()
+    converter = converter_offset_sigma_v()
+    print(f"  DC-coupled chain  {chain * 1e3:.2f} mV input offset sigma would move the duty by"
+          f" {chain * duty_per_volt():.2f} % sigma; the coupling passes none of it on")
+    print(f"  converter         {converter * 1e3:.2f} mV offset sigma against {CONVERTER_INPUT_V * 1e3:.0f} mV"
+          f" peak differential, {converter * duty_per_volt(CONVERTER_INPUT_V / 2):.2f} % sigma at most")
+    print(f"  length sigma      {LENGTH_SIGMA_M * 1e9:g} nm per instance, {LENGTH_SIGMA_M / 0.35e-6 * 100:.2f} % at 0.35 um")
+
+    # Headroom of the tails
+    for vdd, temperature in ((1.08, 125), (1.2, 27), (1.32, -40)):
+        stages, converters = common_modes(vdd)
+        print(f"  at {vdd:<4g} V         stage inputs at {stages:.3f} V, converter inputs at {converters:.3f} V;"
+              f" tails need {saturation_floor_v(temperature) * 1e3:.0f} mV at {temperature} C")
+
     static, switching = supply_current_a()
-    print(f"  supply current              {static * 1e3:.2f} mA static + {switching * 1e3:.2f} mA switching"
+    print(f"  supply current    {static * 1e3:.2f} mA static + {switching * 1e3:.2f} mA switching"
           f" = {(static + switching) * 1e3:.2f} mA of 3 mA")
     return 0
 

@@ -43,6 +43,7 @@ class CascodeMirrorParams:
     input_units: int = 2
     dummies: int = 1
     input_current: float = 50e-6
+    cascode: bool = True
 
     def __post_init__(self):
         if not isinstance(self.ratio, int) or self.ratio < 1:
@@ -86,7 +87,7 @@ class CascodeMirrorParams:
         """Names of the dummy units that both rows must hold, left end first."""
         count = len(self.order()) + 2 * self.dummies
         ends = list(range(self.dummies)) + list(range(count - self.dummies, count))
-        return [f"{row}{column}" for column in ends for row in "BC"]
+        return [f"{row}{column}" for column in ends for row in ("BC" if self.cascode else "B")]
 
 
 # Run the bottom devices at 3 um and about 0.3 V overdrive. At 1 um and 0.15
@@ -121,8 +122,10 @@ def sizing(params):
     return figures
 
 
-def nets(role, column):
+def nets(role, column, cascode=True):
     """Drain, gate and source of the bottom device and of the cascode in one column."""
+    if not cascode:
+        return ("IIN" if role == "in" else "IOUT", "IIN", "VSS"), None
     middle = f"N{column}"
     if role == "in":
         return (middle, "X", "VSS"), ("X", "IIN", middle)
@@ -145,17 +148,19 @@ def netlist(name, params):
     for index, role in enumerate(params.order()):
         column = index + params.dummies
         bottom_name, cascode_name = ("M1", "M3") if role == "in" else ("M2", "M4")
-        bottom, cascode = nets(role, column)
+        bottom, cascode = nets(role, column, params.cascode)
         unit = counts[role]
         counts[role] += 1
         lines.append(f"X{bottom_name}_{unit} {' '.join(bottom)} VSS sg13_lv_nmos {bottom_size}")
-        lines.append(f"X{cascode_name}_{unit} {' '.join(cascode)} VSS sg13_lv_nmos {cascode_size}")
+        if cascode:
+            lines.append(f"X{cascode_name}_{unit} {' '.join(cascode)} VSS sg13_lv_nmos {cascode_size}")
 
-    resistor = params.resistor_params()
-    lines.append(f"XRB IIN X VSS rppd w={resistor['w']} l={resistor['l']} b=0")
+    if params.cascode:
+        resistor = params.resistor_params()
+        lines.append(f"XRB IIN X VSS rppd w={resistor['w']} l={resistor['l']} b=0")
     for index in range(2 * params.dummies):
         lines.append(f"XD{index} VSS VSS VSS VSS sg13_lv_nmos {bottom_size}")
-    for index in range(2 * params.dummies, 4 * params.dummies):
+    for index in range(2 * params.dummies, 4 * params.dummies if params.cascode else 0):
         lines.append(f"XD{index} VSS VSS VSS VSS sg13_lv_nmos {cascode_size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -191,6 +196,8 @@ def _strip_via(cell, x, strip, span, net):
 
 def layout(name, params):
     """Draw the stacked rows with dummies, the bias resistor beside them, in a ptap ring."""
+    if not params.cascode:
+        raise LayoutError("the mirror without cascodes has a netlist only; its single row is not drawn yet")
     cell = Cell(name)
     bottom_unit, cascode_unit = params.unit_params(), params.cascode_params()
     bottom = pcells.draw("nmos", bottom_unit)
