@@ -157,13 +157,18 @@ def supply_from_environment() -> float:
     return vdd
 
 
-def main(argv: list[str] | None = None) -> int:
+def supply_command(name, argv, figures):
+    """Reduce a record whose figures need vdd, which signoff gives in SIGNOFF_VDD."""
     try:
         vdd = supply_from_environment()
     except MeasureError as error:
-        print(f"duty: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
-    return command("duty", argv, lambda path: figures(path, vdd))
+    return command(name, argv, lambda path: figures(path, vdd))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return supply_command("duty", argv, figures)
 
 if __name__ == "__main__":
     sys.exit(main())

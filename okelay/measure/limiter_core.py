@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from okelay.measure import MeasureError, command
+from okelay.measure import MeasureError
 from okelay.measure import duty
 from okelay.measure import spectrum as sp
 
@@ -71,12 +71,7 @@ def figures(path, vdd):
 
 
 def main(argv: list[str] | None = None) -> int:
-    try:
-        vdd = duty.supply_from_environment()
-    except MeasureError as error:
-        print(f"limiter_core: {error}", file=sys.stderr)
-        return 2
-    return command("limiter_core", argv, lambda path: figures(path, vdd))
+    return duty.supply_command("limiter_core", argv, figures)
 
 
 if __name__ == "__main__":

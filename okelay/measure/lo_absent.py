@@ -9,7 +9,7 @@ from typing import Sequence
 
 import numpy as np
 
-from okelay.measure import MeasureError, command
+from okelay.measure import MeasureError
 from okelay.measure import duty
 from okelay.measure.spectrum import read_wrdata
 
@@ -83,12 +83,7 @@ def figures(path, vdd):
 
 
 def main(argv: list[str] | None = None) -> int:
-    try:
-        vdd = duty.supply_from_environment()
-    except MeasureError as error:
-        print(f"lo_absent: {error}", file=sys.stderr)
-        return 2
-    return command("lo_absent", argv, lambda path: figures(path, vdd))
+    return duty.supply_command("lo_absent", argv, figures)
 
 
 if __name__ == "__main__":
