@@ -4,10 +4,11 @@ Design review
 The design review of the first release raised nine findings against okelay
 architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
-okelay architecture, section Order of work, land. Steps 1, 2 and 4 (the
-switch quad, the arrays, the ring mixer and its balanced floorplan) are done
-and step 3 (the LO limiter) is under way, so many of the covering tests belong
-to later steps. Every open item is held in the pending list under the key
+okelay architecture, section Order of work, land. Steps 1 to 4 (the switch
+quad, the arrays, the ring mixer and its balanced floorplan, and the LO
+limiter's primitives) are done, and of step 5 the limiter's circuit is
+settled on its schematic while its layout is not drawn, so many of the
+covering tests belong to later steps. Every open item is held in the pending list under the key
 named in its row, and you can follow it there until its step closes it.
 
 The checks that exist so far are the unit tests under ``tests/`` and the
@@ -81,20 +82,20 @@ Findings
        A 40-sample run at W = 10 um gave a sigma of 5.1 mV and a worst sample
        of 11.6 mV, which is 3.7 % of duty at 100 mV input. The first plan
        also ruled out duty correction for the sake of the planted PMOS fault.
-     - The offset-critical stages of the limiter use L of 0.35 um or more,
-       with W L taken from the kit's delvto and dl terms, and the sizing
-       module prints that budget. A DC offset-cancelling loop around the
-       resistively loaded stages is allowed. Any correction the design needs
-       is added on its merits, and a planted fault that it hides is listed
-       as a miss.
+     - Every device ahead of the CMOS inverters is at 0.35 um or longer, the
+       input stage at 11.2 um2 per side, and the gain stages are coupled to
+       each other and to the converters through capacitors, so that only
+       the converters' own offsets move the duty cycle. No correction loop
+       is used, and the planted PMOS fault stays visible.
      - ``tests/test_lo_limiter_sizing.py`` compares the printout with a
-       40-sample schematic Monte Carlo of the 32 um by 0.35 um input pair
-       (1.36 mV against 1.65 mV in the hand calculation). The limiter bench on the schematic
-       limiter gives 46.62 % to 52.50 % of duty over 40 samples at tt, one
-       sample under 47 %, with twice the spread of the input stage alone (LO
-       limiter, section Results on the schematic).
-     - Sizing done. A duty-cycle correction loop is open under
-       ``okelay:duty_correction``, the layout under
+       40-sample schematic Monte Carlo of the input pair (1.36 mV against
+       1.65 mV). ``tests/test_lo_limiter.py`` checks the lengths, the input
+       area and that every later pair input is reached only through a
+       capacitor. The limiter bench on the schematic gives 48.46 % to
+       51.37 % over 40 samples at tt (sigma 0.56 %) and 49.91 % to 50.82 %
+       over the seven corners (LO limiter, section Duty cycle over corners
+       and mismatch).
+     - Met on the schematic. The layout is open under
        ``okelay:cell:lo_limiter``.
    * - 4
      - Isolation margin
@@ -251,8 +252,8 @@ Findings after the first cells
 ------------------------------
 
 A layout and circuit audit of the first cells, and a random draw of small
-faults, found the following in the ring mixer. The table keeps the numbering
-of the project's review record.
+faults, found the following in the ring mixer and the LO limiter. The table
+keeps the numbering of the project's review record.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +286,22 @@ of the project's review record.
        symmetry with swapped nets and the equal counts of near and far
        columns.
      - Done.
+   * - 11
+     - Correction-loop trial oscillates with the LO absent
+     - high
+     - The trial loop (20 kohm and 0.6 pF averages, 0.6 V of range at
+       stage 1) held 50.00 % with the LO, and swung rail to rail near
+       310 MHz with the LO at 0 V, putting 2.1 mV peak to peak on the IF.
+     - No loop. The spread is removed at its source (finding 3), and an own
+       bench requires a static state with the LO absent.
+     - The ``lo_absent`` rows of ``signoff/rx_mixer_ci.toml`` and
+       ``signoff/rx_mixer.toml``: each drive net within 10 % of its rail,
+       the two on opposite rails, and no crossing, at every corner and in
+       every sample. ``tests/test_lo_absent.py`` fails a record with one
+       crossing, one with both nets at mid-rail, and a missing one. On the
+       schematic every net lies within 0.002 % of its rail at the seven
+       corners and in 40 samples.
+     - Met on the schematic. The rows wait for the limiter's layout.
    * - 12
      - IF capacitors not common-centroid, mostly dummies
      - medium
@@ -304,6 +321,23 @@ of the project's review record.
        pair balance row. ``ring_mixer`` is 2,438 um2.
      - Done. The layout rule check that reads the dummy lists follows with
        the guard ring.
+   * - 13
+     - Limiter tails out of saturation
+     - medium
+     - At tt the bottom devices of tail 1 had 0.665 V on the gate and
+       0.121 V to 0.131 V on the drains, and the converter's tail node sat
+       at 0.253 V. The signed-off mirror cells are measured at vdd/2.
+     - Single devices of 10 um by 1 um per unit in place of the cascodes,
+       which the model's saturation voltage (about 5 kT/q in weak inversion)
+       does not leave room for at 1.08 V. The gain stages' inputs sit at
+       0.75 vdd and the converters' at 0.65 vdd. An own row measures the
+       tail mirror at the lowest tail node.
+     - ``tests/test_lo_limiter_headroom.py`` at the seven corners: the
+       least Vds - Vdsat is 70 mV (ss_hot), and a tail of 0.5 um units
+       fails it. The ``tail_headroom`` row of ``signoff/primitives.toml``
+       reads 4.0 % to 13.0 % of ratio error at 0.2 V.
+     - Saturation met. The mirror row stands open in ``signoff/pending``
+       with its figure.
    * - 14
      - Random-draw survivor
      - medium
@@ -319,3 +353,16 @@ of the project's review record.
        net, nearly all of it between the two, which the row cancels by its
        definition. The imbalance moves from 0.07 fF to 0.20 fF.
      - Missed, and listed in ``signoff/pending``.
+   * - 15
+     - A limited-range correction loop has no static state without LO
+     - high
+     - With the LO running the correction's gain to the duty average is
+       about 7.7, and without it the chain's small-signal gain, about
+       6,750. A loop that settles in 50 ns with the LO oscillates without
+       it, and one slow enough to be stable parks both nets at mid-rail.
+     - The limiter has no loop (finding 11). Its chain rests at the
+       inverters' thresholds without LO, where the cross-coupled pairs put
+       the drive nets on opposite rails.
+     - The ``lo_absent`` rows, as for finding 11. A mid-rail record gives
+       about 50 % in ``tests/test_lo_absent.py``.
+     - Met on the schematic.

@@ -33,6 +33,7 @@ The limits files are copies of the locked specification and are never edited her
 | `make` | builds, then runs the block's short-form sign-off |
 | `make check` | builds, runs the unit tests and every short-form configuration, and fails if any of them fails |
 | `make signoff-full` | builds and runs the full form |
+| `make stage-mc` | runs the limiter bench in 40 samples at tt once for each group of stages, with mismatch in that group only |
 
 ## Cells
 
@@ -51,8 +52,9 @@ The limits files are copies of the locked specification and are never edited her
 | `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
 | `cascode_mirror_large` | the same at twice the width and current | primitives |
 | `lo_limiter` | the LO limiter, as a netlist only, since its layout is not drawn yet | rx_mixer, rx_mixer_ci (schematic) |
+| `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit, 50 uA in and 150 uA out, a netlist only | primitives (schematic) |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's schematic figures in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met and the mirror has no layout yet, as `signoff/pending` says. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's schematic figures in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
 
 ## Layout flow
 
@@ -82,9 +84,11 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
 | `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma`, `lo_if_db` (LO at the limiter inputs over LO at IF) | `okelay.measure.limiter_core` |
+| `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
+| `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. `mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
+The balance benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. Own rows hold the `lo_absent` figures at every corner and in every sample, on the limiter's schematic until its layout exists. `mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
 
 ## Tests
 
