@@ -60,3 +60,20 @@ def test_budgets(capsys):
     # 100 mV peak differential: Vos / (pi A) = 0.318 % per mV
     assert sizing.duty_per_volt() / 1e3 == pytest.approx(100 / (math.pi * 100), rel=1e-9)
     assert sizing.STAGES[0].length_um >= 0.35
+
+
+def test_coupling_and_headroom_figures():
+    # 152 fF and 20.8 kohm: 1 / (2 pi R C) = 50 MHz, far below the LO
+    capacitance = 1.5e-15 * 100 + 40e-18 * 40
+    resistance = 260.0 * 40 / 0.5
+    corner = 1 / (2 * 3.141592653589793 * resistance * capacitance)
+    print(f"coupling {capacitance * 1e15:.1f} fF, {resistance:.0f} ohm, corner {corner / 1e6:.1f} MHz")
+    assert sizing.coupling_capacitance_f() == pytest.approx(capacitance, rel=1e-9)
+    assert sizing.coupling_corner_hz() == pytest.approx(corner, rel=1e-9)
+    assert sizing.coupling_corner_hz() < sizing.LO_HZ / 10
+
+    # the divider puts the stages at 0.75 vdd and the converters at 0.65 vdd
+    stages, converters = sizing.common_modes(1.2)
+    assert (stages, converters) == pytest.approx((0.9, 0.78), rel=1e-9)
+    assert sizing.saturation_floor_v(125) > sizing.saturation_floor_v(-40)
+    assert sizing.CONVERTER_L_UM >= 0.35
