@@ -107,16 +107,16 @@ The half-width and output PMOS patches were applied to copies of the project for
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit 5ea2733, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit e5c0d34, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 35 s |
-| DRC, kit deck, eleven primitive cells and `ring_mixer` | 26 s and 18 s |
-| LVS | 25 s and 1 s |
-| Extraction with resistance | 28 s and 7 s |
-| Primitive benches at seven corners, and the balance benches | 48 s and 9 s |
-| Planted faults (Ron spread, moved IF feed) | 12 s and 11 s |
-| `.ci/run` whole | 157 s |
+| Unit tests | 60 s |
+| DRC, kit deck, eleven primitive cells and `ring_mixer` | 27 s and 25 s |
+| LVS | 24 s and 1 s |
+| Extraction with resistance | 31 s and 13 s |
+| Primitive benches at seven corners; balance, LO-absent and their samples | 56 s and 106 s |
+| Planted faults (Ron spread, moved IF feed) | 18 s and 13 s |
+| `.ci/run` whole | 304 s |
 
 The block's own benches are not built yet, so these times say nothing of the extracted block's simulations. One run of the mixer core bench (three transients of the extracted ring mixer at one corner) takes about 18 minutes when three corners share the machine, as recorded in `doc/ring_mixer.rst`, and one run of the limiter bench with the schematic limiter about 40 seconds.
