@@ -116,7 +116,8 @@ def layout(name, params):
     cell.add_cell(caps, offset)
     nets = cmim_array.interleave(array)
     leads = {port: _moved(box, offset) for port, box in pins.items() if port != "B"}
-    sheet = _moved(_shapes(caps, "B", "Metal5")[0], offset)
+    sheet = _moved(max(_shapes(caps, "B", "Metal5"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1])),
+                   offset)
     (sheet_x0, sheet_y0), (sheet_x1, sheet_y1) = sheet
     mim_top = sheet_y1 - rule("MIM.c")
 
