@@ -172,15 +172,17 @@ def test_main_prints_both_phases(tmp_path, monkeypatch, capsys):
     assert values == pytest.approx([48.0, 52.0], abs=0.01)
 
 
+@pytest.mark.parametrize("module", ["duty", "limiter_core", "lo_absent"])
 @pytest.mark.parametrize("setting", [None, "", "1.2V", "nan", "-1.2"])
-def test_main_fails_without_supply(tmp_path, setting):
+def test_main_fails_without_supply(tmp_path, module, setting):
+    # every measurement that needs vdd reads it through duty.supply_command
     path = record(tmp_path / "limiter.txt", 50.0, 50.0, 20.2e-9)
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
     if setting is not None:
         env["SIGNOFF_VDD"] = setting
-    result = subprocess.run([sys.executable, "-m", "okelay.measure.duty", str(path)], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", f"okelay.measure.{module}", str(path)], cwd=ROOT, env=env,
                             capture_output=True, text=True)
-    print(f"SIGNOFF_VDD={setting!r}: {result.returncode} {result.stderr.strip()}")
+    print(f"{module}, SIGNOFF_VDD={setting!r}: {result.returncode} {result.stderr.strip()}")
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
     assert result.stdout == ""

@@ -237,20 +237,6 @@ def test_post_script(tmp_path):
     assert len([line for line in result.stdout.splitlines() if line.startswith("duty_pct = ")]) == 2
 
 
-@pytest.mark.parametrize("setting", [None, "", "1.2V"])
-def test_main_fails_without_supply(tmp_path, setting):
-    path = record(tmp_path / "limiter.txt", *split(1e-3))
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
-    if setting is not None:
-        env["SIGNOFF_VDD"] = setting
-    result = subprocess.run([sys.executable, "-m", "okelay.measure.limiter_core", str(path)], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    print(f"SIGNOFF_VDD={setting!r}: {result.returncode} {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert "SIGNOFF_VDD" in result.stderr
-    assert result.stdout == ""
-
-
 def test_main_fails_on_missing_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert limiter_core.main([str(tmp_path)]) == 1

@@ -232,20 +232,6 @@ def test_post_script(tmp_path):
     assert values["crossings"] == "0"
 
 
-@pytest.mark.parametrize("setting", [None, "", "1.2V", "-1.2"])
-def test_main_fails_without_supply(tmp_path, setting):
-    path = record(tmp_path / "lo_absent.txt", 1.17, 0.02)
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
-    if setting is not None:
-        env["SIGNOFF_VDD"] = setting
-    result = subprocess.run([sys.executable, "-m", "okelay.measure.lo_absent", str(path)], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    print(f"SIGNOFF_VDD={setting!r}: {result.returncode} {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert "SIGNOFF_VDD" in result.stderr
-    assert result.stdout == ""
-
-
 def test_main_fails_on_missing_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert lo_absent.main([str(tmp_path)]) == 1
