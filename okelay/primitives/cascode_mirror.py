@@ -84,7 +84,7 @@ class CascodeMirrorParams:
         return half + ["in"] * self.input_units + half
 
     def required_dummies(self):
-        """Names of the dummy units that both rows must hold, left end first."""
+        """Names of the dummy units that every row must hold, left end first."""
         count = len(self.order()) + 2 * self.dummies
         ends = list(range(self.dummies)) + list(range(count - self.dummies, count))
         return [f"{row}{column}" for column in ends for row in ("BC" if self.cascode else "B")]
@@ -160,8 +160,9 @@ def netlist(name, params):
         lines.append(f"XRB IIN X VSS rppd w={resistor['w']} l={resistor['l']} b=0")
     for index in range(2 * params.dummies):
         lines.append(f"XD{index} VSS VSS VSS VSS sg13_lv_nmos {bottom_size}")
-    for index in range(2 * params.dummies, 4 * params.dummies if params.cascode else 0):
-        lines.append(f"XD{index} VSS VSS VSS VSS sg13_lv_nmos {cascode_size}")
+    if params.cascode:
+        for index in range(2 * params.dummies, 4 * params.dummies):
+            lines.append(f"XD{index} VSS VSS VSS VSS sg13_lv_nmos {cascode_size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
