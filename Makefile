@@ -37,7 +37,7 @@ signoff-full: build
 stage-mc: build
 	$(PYTHON) -m okelay.blocks.lo_limiter build/spice/stages
 	@for group in $$($(PYTHON) -c "from okelay.blocks.lo_limiter import GROUPS; print(*GROUPS)"); do \
-		$(SIGNOFF) sim signoff/rx_mixer.toml limiter_core --corner tt --samples 40 \
+		$(SIGNOFF) sim signoff/rx_mixer.toml limiter_core --schematic --corner tt --samples 40 \
 			-D limiter_schematic=build/spice/stages/$$group/lo_limiter.spice --out build/stage_mc/$$group || exit 1; \
 	done
 

@@ -1,11 +1,12 @@
 limiter_core: LO limiter driving the ring mixer's switch gates
 * A 1 GHz sine of 100 mV peak differential, AC-coupled through 10 pF, drives
 * the limiter, whose outputs drive the gates of the ring mixer. The mixer's RF
-* pins see 50 ohm, its IF pins 100 fF, and there is no RF. The record runs from
-* 19.5 ns to 30.5 ns, so that the ten LO periods from 20 ns to 30 ns used for
-* the LO leakage at IF have margin on both sides. The 5 ps step limit with the
-* default tolerances gives that leakage within 0.01 dB of reltol=1e-5 with a
-* 2 ps limit, at less than half the run time.
+* pins see 50 ohm, its IF pins 100 fF, and there is no RF. The record runs
+* from 19.5 ns to 26 ns. The six LO periods from 20 ns to 26 ns start about
+* twelve time constants (1.7 ns each) of the limiter's coupling capacitors
+* after the operating point, when the LO period at the drive nets has settled
+* within 0.1 %. The step limit is 10 ps, which moved the duty cycle by 0.03 %
+* against 5 ps at tt on the extracted limiter.
 .param flo=1g alo=0.05
 
 xlim lop lon lop_d lon_d vdd 0 lo_limiter
@@ -24,7 +25,7 @@ cclon slon lon 10p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 30.5n 19.5n 5p
-wrdata limiter.txt v(lop_d) v(lon_d) i(vdd) v(lop) v(lon) v(ifp) v(ifn)
+tran 2p 26n 19.5n 10p
+wrdata limiter.txt v(lop_d) v(lon_d) i(vdd)
 .endc
 .end

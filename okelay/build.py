@@ -22,6 +22,7 @@ CELLS = {
     "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
     "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),
+    "lo_limiter_tail": (cascode_mirror, lo_limiter.DEFAULT.tail()),
 }
 
 
@@ -29,11 +30,8 @@ def build(name, folder):
     """Write one cell's GDS and SPICE into the build folder."""
     module, params = CELLS[name]
 
-    # The limiter has a netlist only until its layout is drawn
-    cell = None
-    if hasattr(module, "layout"):
-        cell = module.layout(name, params)
-        gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
+    cell = module.layout(name, params)
+    gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
     os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
     path = os.path.join(folder, "spice", f"{name}.spice")
     with open(path + ".partial", "w") as handle:

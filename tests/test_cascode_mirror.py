@@ -20,6 +20,17 @@ def devices(netlist):
     return [line.split() for line in netlist.splitlines() if line.startswith("X")]
 
 
+def gds_texts(cell, path):
+    gds.write(cell, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    texts = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            texts += [shape.text_string for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
+    return sorted(texts)
+
+
 def cascode_roles(cell, params):
     # classify each cascode by the nets drawn inside its width
     roles = []
@@ -71,16 +82,9 @@ def test_layout_units_and_labels(name, tmp_path):
     assert len(bottoms) == len(roles)
 
     # read the labels back from the GDS
-    path = tmp_path / f"{name}.gds"
-    gds.write(cell, path)
-    layout = db.Layout()
-    layout.read(str(path))
-    texts = []
-    for index in layout.layer_indexes():
-        if layout.get_info(index).datatype == 25:
-            texts += [shape.text_string for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
-    print(f"{name}: labels {sorted(texts)}")
-    assert sorted(texts) == sorted(PORTS)
+    texts = gds_texts(cell, tmp_path / f"{name}.gds")
+    print(f"{name}: labels {texts}")
+    assert texts == sorted(PORTS)
 
 
 def test_refusals():
@@ -128,8 +132,35 @@ echo "ratio_error_pct = $&error" >> op.txt
 
 
 # single-row mode
+TAIL = CascodeMirrorParams(width=10000, length=1000, cascode=False)
+
+
+@pytest.fixture(scope="module")
+def tail():
+    return cascode_mirror.layout("tail", TAIL)
+
+
+def row_roles(cell):
+    # classify each unit by the nets drawn inside its width
+    roles = []
+    for cellname, _, (x, _), drawn in sorted(cell.instances, key=lambda instance: instance[2][0]):
+        if cellname != "nmos":
+            continue
+        right = x + drawn.bbox[1][0]
+        nets = {shape.netname for shape in cell.design.rects.values()
+                if shape.layer[0] in ("Metal1", "Via1") and x <= shape.xy[0][0] and shape.xy[1][0] <= right}
+        roles.append("out" if "IOUT" in nets else "in" if "IIN" in nets else "dummy" if nets == {"VSS"} else None)
+    return roles
+
+
+def overlaps(first, second):
+    (a0, b0), (a1, b1) = first
+    (c0, d0), (c1, d1) = second
+    return a0 < c1 and c0 < a1 and b0 < d1 and d0 < b1
+
+
 def test_mirror_without_cascodes():
-    params = CascodeMirrorParams(width=10000, length=1000, cascode=False)
+    params = TAIL
     netlist = cascode_mirror.netlist("tail", params)
     devices = [line.split() for line in netlist.splitlines() if line.startswith("X")]
     units = [words for words in devices if not words[0].startswith("XD")]
@@ -139,5 +170,44 @@ def test_mirror_without_cascodes():
     assert {words[1] for words in units} == {"IIN", "IOUT"}
     assert "rppd" not in netlist
     assert len(devices) - len(units) == len(params.required_dummies()) == 2 * params.dummies
-    with pytest.raises(LayoutError, match="not drawn yet"):
-        cascode_mirror.layout("tail", params)
+
+
+def test_single_row_units_and_dummies(tail):
+    roles = row_roles(tail)
+    print(f"tail row: {' '.join(roles)}")
+    assert roles == ["dummy"] * TAIL.dummies + TAIL.order() + ["dummy"] * TAIL.dummies
+    assert {cellname for cellname, _, _, _ in tail.instances} == {"nmos", "ptap1"}
+    assert all(placed == TAIL.unit_params() for cellname, placed, _, _ in tail.instances if cellname == "nmos")
+
+    # the listed dummies sit at both ends of the row
+    listed = TAIL.required_dummies()
+    origins = sorted(instance.xy[0] for instance in tail.design.instances.values() if instance.cellname == "nmos")
+    print(f"tail dummies {listed}, instances {sorted(tail.design.instances)}")
+    assert set(listed) <= set(tail.design.instances)
+    assert [tail.design.instances[name].xy[0] for name in listed] == [origins[0], origins[-1]]
+
+
+def test_single_row_labels_and_pins(tail, tmp_path):
+    texts = gds_texts(tail, tmp_path / "tail.gds")
+    print(f"tail labels {texts}")
+    assert texts == sorted(PORTS)
+
+    # pin layers and sizes, nothing of another net over IIN and IOUT
+    pins = {name: (metal, box) for name, metal, box in tail.labels}
+    assert {name: metal for name, (metal, _) in pins.items()} == {"IIN": "Metal2", "IOUT": "Metal2", "VSS": "Metal1"}
+    for name, (metal, box) in pins.items():
+        (x0, y0), (x1, y1) = box
+        foreign = [(shape.layer[0], shape.netname) for shape in tail.design.rects.values()
+                   if shape.layer[0] in ("Metal2", "Metal3", "Metal4", "Metal5") and shape.netname != name
+                   and overlaps(shape.xy.tolist(), box)]
+        print(f"{name} on {metal}: {box}, {x1 - x0} by {y1 - y0} nm, other nets above: {foreign}")
+        assert x1 - x0 >= 1000 and y1 - y0 >= 500
+        if name != "VSS":
+            assert not foreign
+
+
+def test_single_row_bounding_box(tail):
+    box = tail.bbox()
+    (x0, y0), (x1, y1) = box
+    print(f"tail {box}: {(x1 - x0) / 1e3:g} by {(y1 - y0) / 1e3:g} um")
+    assert box == ((-1810, -1990), (37810, 7600))

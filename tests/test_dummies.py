@@ -4,7 +4,8 @@ import pytest
 
 from okelay import build
 
-PRIMITIVES = [name for name, (module, params) in build.CELLS.items() if hasattr(params, "required_dummies")]
+PRIMITIVES = [name for name, (module, params) in build.CELLS.items()
+              if hasattr(params, "required_dummies") and module.__name__.startswith("okelay.primitives.")]
 
 
 @pytest.mark.parametrize("name", PRIMITIVES)
@@ -22,6 +23,6 @@ def test_listed_dummies_are_drawn_and_netlisted(name):
 
 
 def test_every_primitive_lists_its_dummies():
-    primitives = [name for name in build.CELLS if not name.startswith(("ring_mixer", "lo_limiter"))]
+    primitives = [name for name, (module, _) in build.CELLS.items() if module.__name__.startswith("okelay.primitives.")]
     print(f"primitives {primitives}")
     assert sorted(primitives) == sorted(PRIMITIVES)

@@ -63,9 +63,9 @@ def test_budgets(capsys):
 
 
 def test_coupling_and_headroom_figures():
-    # 152 fF and 20.8 kohm: 1 / (2 pi R C) = 50 MHz, far below the LO
+    # 152 fF and 11.4 kohm: 1 / (2 pi R C) = 92 MHz, a decade below the LO
     capacitance = 1.5e-15 * 100 + 40e-18 * 40
-    resistance = 260.0 * 40 / 0.5
+    resistance = 260.0 * 22 / 0.5
     corner = 1 / (2 * 3.141592653589793 * resistance * capacitance)
     print(f"coupling {capacitance * 1e15:.1f} fF, {resistance:.0f} ohm, corner {corner / 1e6:.1f} MHz")
     assert sizing.coupling_capacitance_f() == pytest.approx(capacitance, rel=1e-9)

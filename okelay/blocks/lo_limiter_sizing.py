@@ -56,13 +56,14 @@ class Stage:
 
 LOAD_OHM = RPPD_SHEET_OHM * 15.4 / 1.0
 STAGES = (
-    Stage("stage 1", 32.0, 0.35, 150e-6, LOAD_OHM, 80e-15),
-    Stage("stage 2", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
-    Stage("stage 3", 8.0, 0.35, 150e-6, LOAD_OHM, 30e-15),
+    Stage("stage 1", 32.0, 0.35, 200e-6, LOAD_OHM, 80e-15),
+    Stage("stage 2", 8.0, 0.35, 200e-6, LOAD_OHM, 30e-15),
+    Stage("stage 3", 8.0, 0.35, 200e-6, LOAD_OHM, 30e-15),
 )
-REFERENCE_A = 50e-6
+REFERENCE_A = 200e-6 / 3
 REFERENCES = 5
-CONVERTER_A = 2 * 150e-6
+CONVERTER_A = 2 * 200e-6
+TAIL_RATIO = 3
 DIVIDER_UM = (18.75, 7.5, 48.75)      # rppd 0.5 um wide, vdd to vcm to vcc to ground
 DIVIDER_OHM_PER_UM = RPPD_SHEET_OHM / 0.5
 GATE_LOAD_F = 110e-15
@@ -72,7 +73,7 @@ INTERNAL_F = 60e-15
 CMIM_F_PER_UM2 = 1.5e-15              # CMIMA, section 2.12 MIM Capacitor
 CMIM_F_PER_UM = 40e-18                # CMIMP
 COUPLING_SIDE_UM = 10.0
-COUPLING_RESISTOR_UM = 40.0
+COUPLING_RESISTOR_UM = 22.0
 PAIR_INPUT_F = 30e-15                 # gate of an 8 um by 0.35 um pair side with its Miller share
 
 # Converter offset, pairs of 16 um by 0.35 um

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError
+from ..layout.route import moved
 from ..primitives import cmim_array, rppd_array, switch_quad
 from ..tech.rules import GRID, rule
 from . import ring_mixer_sizing
@@ -76,12 +77,6 @@ def _shapes(cell, net, layer):
             if shape.netname == net and shape.layer[0] == layer]
 
 
-def _moved(box, offset):
-    (x0, y0), (x1, y1) = box
-    dx, dy = offset
-    return (x0 + dx, y0 + dy), (x1 + dx, y1 + dy)
-
-
 def _trunk(quad, net, band):
     """The quad's Metal4 trunk part of a net on one track."""
     parts = [box for box in _shapes(quad, net, "Metal4") if box[0][1] == band[0] and box[1][1] == band[1]]
@@ -115,8 +110,8 @@ def layout(name, params):
     offset = (axis - (sheet_left + sheet_right) // 2, band["I2"][0] - LOAD_GAP - top)
     cell.add_cell(caps, offset)
     nets = cmim_array.interleave(array)
-    leads = {port: _moved(box, offset) for port, box in pins.items() if port != "B"}
-    sheet = _moved(max(_shapes(caps, "B", "Metal5"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1])),
+    leads = {port: moved(box, offset) for port, box in pins.items() if port != "B"}
+    sheet = moved(max(_shapes(caps, "B", "Metal5"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1])),
                    offset)
     (sheet_x0, sheet_y0), (sheet_x1, sheet_y1) = sheet
     mim_top = sheet_y1 - rule("MIM.c")
@@ -155,7 +150,7 @@ def layout(name, params):
     stack = (feed[0], feed[0] + STACK)
     for side, lead_port in (("left", "A1"), ("right", "A2")):
         net, ((bx0, by0), (bx1, by1)) = bars[("upper", side)]
-        (lx0, ly0), (lx1, ly1) = _moved(_label(resistors, lead_port)[1], r_offset)
+        (lx0, ly0), (lx1, ly1) = moved(_label(resistors, lead_port)[1], r_offset)
         cell.rect("Metal2", ((lx0, ly1 - GRID), (lx1, stack[1])), net)
         cell.stack(((lx0, stack[0]), (lx1, stack[1])), "Metal2", "Metal5", net)
         plate = ((min(bx0, lx0), feed[0]), (max(bx1, lx1), feed[1]))
@@ -189,13 +184,13 @@ def layout(name, params):
 
     # Tie the resistor bottoms to their ring
     ring_rows = [box for box in _shapes(resistors, "VSS", "Metal1") if box[1][0] - box[0][0] > box[1][1] - box[0][1]]
-    bottom_row = _moved(min(ring_rows, key=lambda box: box[0][1]), r_offset)
+    bottom_row = moved(min(ring_rows, key=lambda box: box[0][1]), r_offset)
     for port in ("B1", "B2"):
-        (x0, _), (x1, _) = _moved(_label(resistors, port)[1], r_offset)
+        (x0, _), (x1, _) = moved(_label(resistors, port)[1], r_offset)
         cell.via("Via1", ((x0, bottom_row[0][1]), (x1, bottom_row[1][1])), "VSS")
 
     # Tie the resistors' ring and the quad's ring to the bottom plates
-    resistor_sides = [_moved(box, r_offset) for box in _shapes(resistors, "VSS", "Metal1")
+    resistor_sides = [moved(box, r_offset) for box in _shapes(resistors, "VSS", "Metal1")
                       if box[1][1] - box[0][1] > box[1][0] - box[0][0]]
     middle = (sheet_y0 + sheet_y1) // 2 // GRID * GRID
     for side in (min(resistor_sides, key=lambda box: box[0][0]), max(resistor_sides, key=lambda box: box[1][0])):

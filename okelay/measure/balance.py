@@ -66,7 +66,7 @@ def totals(couplings: dict[tuple[str, str], Fraction]) -> dict[str, Fraction]:
     return sums
 
 
-def read(path: str | Path, cell: str = CELL) -> dict[tuple[str, str], Fraction]:
+def read(path: str | Path, cell: str = CELL, required=tuple(NETS)) -> dict[tuple[str, str], Fraction]:
     """Wiring capacitance in farads between every two nets of the cell, keyed by the sorted pair."""
     path = Path(path)
     couplings: dict[tuple[str, str], Fraction] = {}
@@ -91,13 +91,13 @@ def read(path: str | Path, cell: str = CELL) -> dict[tuple[str, str], Fraction]:
                 pair = (min(first, second), max(first, second))
                 couplings[pair] = couplings.get(pair, Fraction(0)) + farads
 
-    # check the cell and its six nets
+    # check the cell and the nets that the figures read
     if not found:
         raise MeasureError(f"{path}: no .subckt {cell}")
     if inside:
         raise MeasureError(f"{path}: .subckt {cell} has no .ends")
     sums = totals(couplings)
-    missing = [name for name in NETS if not sums.get(name)]
+    missing = [name for name in required if not sums.get(name)]
     if missing:
         raise MeasureError(f"{path}: no wiring capacitance on {', '.join(missing)} in .subckt {cell}")
     return couplings

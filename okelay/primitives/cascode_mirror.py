@@ -25,6 +25,7 @@ CONNECTOR = 300        # Metal2 riser from a bottom drain to its cascode source
 RESISTOR_SPACE = 1000  # dummy active area to the resistor's extent
 RING_CLEARANCE = 1000
 RING_WIDTH = 780
+PIN_HEIGHT = 500       # gate bar of the single row, tall enough for the IIN pin
 
 
 @dataclass(frozen=True)
@@ -195,10 +196,88 @@ def _strip_via(cell, x, strip, span, net):
     return centre
 
 
+def _layout_single(name, params):
+    """Draw one row of units with dummies in a ptap ring, without cascodes or bias resistor."""
+    cell = Cell(name)
+    unit = params.unit_params()
+    drawn = pcells.draw("nmos", unit)
+    width = drawn.bbox[1][0]
+    height = max(box[1][1] for box in drawn.shapes[(1, 0)])
+    strips = _strips(drawn)
+    pitch = width + GAP
+    roles = ["dummy"] * params.dummies + params.order() + ["dummy"] * params.dummies
+
+    # Place the row
+    origins = []
+    for column in range(len(roles)):
+        cell.place_at("nmos", unit, (column * pitch, 0), name=f"B{column}")
+        origins.append(column * pitch)
+
+    drain_bus = (height // 2 + 150, height - 150)
+    strap_top = height + 580
+    iin_bar = (height + 290, height + 290 + PIN_HEIGHT)
+
+    output_spans, bars = [], []
+    for column, role in enumerate(roles):
+        if role == "dummy":
+            continue
+        x = origins[column]
+        (drain, gate, source), _ = nets(role, column, cascode=False)
+
+        # Take sources down to the plate, input drains up to the bar, output drains onto Metal2
+        for number, strip in enumerate(strips):
+            (a, _), (b, _) = strip
+            if number % 2 == 0:
+                cell.rect("Metal1", ((x + a, -400), (x + b, 0)), source)
+            elif role == "in":
+                cell.rect("Metal1", ((x + a, height), (x + b, strap_top)), drain)
+            else:
+                output_spans.append(_strip_via(cell, x, strip, drain_bus, drain))
+        bars.append(_gate_strap(cell, x, 0, drawn, gate))
+
+    # Join the gates on one bar and the output drains on one bus
+    cell.rect("Metal1", ((bars[0][0], iin_bar[0]), (bars[-1][1], iin_bar[1])), "IIN")
+    cell.rect("Metal2", ((min(output_spans) - 145, drain_bus[0]), (max(output_spans) + 145, drain_bus[1])),
+              "IOUT")
+
+    # Ring the row with ptap
+    inner = ((-RING_CLEARANCE, -180 - RING_CLEARANCE),
+             (origins[-1] + width + RING_CLEARANCE, iin_bar[1] + RING_CLEARANCE))
+    ring = ptap_ring(cell, inner, RING_WIDTH)
+    (ring_left, ring_bottom), _ = ring
+
+    # Lay the VSS plate from the row down into the ring
+    last_strip = origins[-1] + strips[-1][1][0]
+    cell.rect("Metal1", ((ring_left + 90, ring_bottom + 90), (last_strip, -400)), "VSS")
+
+    # Tie the dummies into the plate, their gates through the first strip
+    for column, role in enumerate(roles):
+        if role != "dummy":
+            continue
+        x = origins[column]
+        for (a, _), (b, _) in strips:
+            cell.rect("Metal1", ((x + a, -400), (x + b, 0)), "VSS")
+        first, last = x + strips[0][0][0], x + strips[-1][1][0]
+        cell.rect("Metal1", ((first, height), (x + strips[0][1][0], strap_top)), "VSS")
+        _gate_strap(cell, x, 0, drawn, "VSS", (first, last))
+
+    # Label the ports at the row centre, IIN through a Via1 array on the gate bar
+    middle = (origins[0] + origins[-1] + width) // 2 // GRID * GRID
+    iin_pin = ((middle - 500, iin_bar[0]), (middle + 500, iin_bar[1]))
+    cell.via("Via1", iin_pin, "IIN")
+    cell.pin("IIN", "Metal2", iin_pin)
+    cell.pin("IOUT", "Metal2", ((middle - 500, drain_bus[0]), (middle + 500, drain_bus[1])))
+    cell.pin("VSS", "Metal1", ((middle - 500, ring_bottom + 90), (middle + 500, ring_bottom + RING_WIDTH - 90)))
+    return cell
+
+
 def layout(name, params):
-    """Draw the stacked rows with dummies, the bias resistor beside them, in a ptap ring."""
+    """Draw the stacked rows with dummies, the bias resistor beside them, in a ptap ring.
+
+    Without cascodes the mirror is one row of units in its ring.
+    """
     if not params.cascode:
-        raise LayoutError("the mirror without cascodes has a netlist only; its single row is not drawn yet")
+        return _layout_single(name, params)
     cell = Cell(name)
     bottom_unit, cascode_unit = params.unit_params(), params.cascode_params()
     bottom = pcells.draw("nmos", bottom_unit)

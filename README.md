@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter exists as a netlist with its schematic figures, and its layout and the top cell stand open in `signoff/pending`.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter is drawn, DRC- and LVS-clean and extracted, but its duty cycle after extraction misses the specification at ss_hot and tt (see `doc/lo_limiter.rst`). The top cell stands open in `signoff/pending`.
 
 ## Setting up
 
@@ -33,7 +33,7 @@ The limits files are copies of the locked specification and are never edited her
 | `make` | builds, then runs the block's short-form sign-off |
 | `make check` | builds, runs the unit tests and every short-form configuration, and fails if any of them fails |
 | `make signoff-full` | builds and runs the full form |
-| `make stage-mc` | runs the limiter bench in 40 samples at tt once for each group of stages, with mismatch in that group only |
+| `make stage-mc` | runs the limiter bench on the schematic in 40 samples at tt once for each group of stages, with mismatch in that group only |
 
 ## Cells
 
@@ -51,10 +51,10 @@ The limits files are copies of the locked specification and are never edited her
 | `diff_pair_large` | the same at 16 um per side | primitives |
 | `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
 | `cascode_mirror_large` | the same at twice the width and current | primitives |
-| `lo_limiter` | the LO limiter, as a netlist only, since its layout is not drawn yet | rx_mixer, rx_mixer_ci (schematic) |
-| `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit, 50 uA in and 150 uA out, a netlist only | primitives (schematic) |
+| `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
+| `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met and the mirror has no layout yet, as `signoff/pending` says. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's schematic figures in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's layout and its figures before and after extraction in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
 
 ## Layout flow
 
@@ -83,12 +83,13 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `pair_small`, `pair_large` | differential pairs | `offset_mv` | printed by the deck |
 | `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
-| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma`, `lo_if_db` (LO at the limiter inputs over LO at IF) | `okelay.measure.limiter_core` |
+| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
+| `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. Own rows hold the `lo_absent` figures at every corner and in every sample, on the limiter's schematic until its layout exists. `mixer_core` and `limiter_core` are read by no row of the specification, so `signoff run` skips them. Run them with `signoff sim signoff/rx_mixer_ci.toml mixer_core` (or `limiter_core`, with `--samples 10` for mismatch).
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
 
 ## Tests
 
