@@ -5,8 +5,9 @@ limiter_core: LO limiter driving the ring mixer's switch gates
 * from 19.5 ns to 26 ns. The six LO periods from 20 ns to 26 ns start about
 * twelve time constants (1.7 ns each) of the limiter's coupling capacitors
 * after the operating point, when the LO period at the drive nets has settled
-* within 0.1 %. The step limit is 10 ps, which moved the duty cycle by 0.03 %
-* against 5 ps at tt on the extracted limiter.
+* within 0.1 %. The step limit is 10 ps. At tt on the extracted limiter it
+* gave the duty cycle within 0.03 % of a 5 ps limit and of reltol=1e-5 with
+* a 2 ps limit.
 .param flo=1g alo=0.05
 
 xlim lop lon lop_d lon_d vdd 0 lo_limiter

@@ -198,13 +198,16 @@ parallel and the patched copy beside them on four cores.
 LO leakage with the limiter
 ---------------------------
 
-The bench ``limiter_core`` drives the extracted ``ring_mixer`` from the
-schematic ``lo_limiter`` with a 1 GHz sine of 100 mV peak differential,
-AC-coupled through 10 pF, with no RF, the RF pins on 50 ohm and 100 fF on each
-IF pin. ``lo_if_db`` is the differential LO at the limiter inputs over the
+At commit 155ec1e the bench ``limiter_core`` drove the extracted
+``ring_mixer`` from the schematic ``lo_limiter`` with a 1 GHz sine of 100 mV
+peak differential, AC-coupled through 10 pF, with no RF, the RF pins on 50 ohm
+and 100 fF on each IF pin, and its post script ``okelay.measure.limiter_core``
+printed ``lo_if_db``, the differential LO at the limiter inputs over the
 differential IF component at 1 GHz, over the ten LO periods from 20 ns to
 30 ns. This is the quantity of the isolation row, measured here before the
-block exists. The bench's settings (5 ps steps, default tolerances) gave
+block exists. The bench now runs the extracted limiter and prints only the duty
+cycle and supply current (LO limiter, section Duty cycle after extraction),
+and the isolation bench of the block takes over the leakage. The bench's settings (5 ps steps, default tolerances) gave
 83.302 dB at tt, and ``reltol`` 1e-5 with 2 ps steps gave 83.317 dB on a copy
 at the same commit.
 

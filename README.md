@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter is drawn, DRC- and LVS-clean and extracted, but its duty cycle after extraction misses the specification at ss_hot and tt (see `doc/lo_limiter.rst`). The top cell stands open in `signoff/pending`.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter is drawn, DRC- and LVS-clean and extracted, but after extraction it does not toggle at ss_hot and its duty cycle spreads too far in the samples at tt, so its own rows stand open, as the LO limiter guide in `doc/` describes. The top cell stands open in `signoff/pending`.
 
 ## Setting up
 
@@ -54,7 +54,7 @@ The limits files are copies of the locked specification and are never edited her
 | `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
 | `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The switch quad is described in `doc/switch_quad.rst`, the ring mixer and its measured figures in `doc/ring_mixer.rst`, the limiter's layout and its figures before and after extraction in `doc/lo_limiter.rst`, and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), and the findings of the design review with the tests that cover them (Design review).
 
 ## Layout flow
 
@@ -102,22 +102,22 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | `output_pmos.patch`: the PMOS of the buffer that drives `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block and its limiter bench exist |
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 
-The half-width and output PMOS patches were applied to copies of the project for the figures in `doc/ring_mixer.rst` and `doc/lo_limiter.rst`. Their `[[fault]]` entries come with the block's benches.
+The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries come with the block's benches, and the output PMOS patch must first be drawn again on the mirrored drivers.
 
 ## CI
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit e5c0d34, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit d1d9949, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 60 s |
-| DRC, kit deck, eleven primitive cells and `ring_mixer` | 27 s and 25 s |
-| LVS | 24 s and 1 s |
-| Extraction with resistance | 31 s and 13 s |
-| Primitive benches at seven corners; balance, LO-absent and their samples | 56 s and 106 s |
-| Planted faults (Ron spread, moved IF feed) | 18 s and 13 s |
-| `.ci/run` whole | 304 s |
+| Unit tests | 56 s |
+| DRC, kit deck, twelve primitive cells; `ring_mixer` and `lo_limiter` | 25 s and 36 s |
+| LVS | 25 s and 4 s |
+| Extraction with resistance | 29 s and 21 s |
+| Primitive benches at seven corners; balance, drive load, limiter and LO-absent benches with their samples | 50 s and 2,059 s |
+| Planted faults (Ron spread, moved IF feed) | 22 s and 16 s |
+| `.ci/run` whole | 2,250 s (37.5 min) |
 
-The block's own benches are not built yet, so these times say nothing of the extracted block's simulations. One run of the mixer core bench (three transients of the extracted ring mixer at one corner) takes about 18 minutes when three corners share the machine, as recorded in `doc/ring_mixer.rst`, and one run of the limiter bench with the schematic limiter about 40 seconds.
+Nearly all of it is the 26 simulations of the extracted limiter driving the extracted ring mixer, 13 of the limiter bench (about 3.5 minutes each on one core) and 13 of the LO-absent bench (about 2 minutes each), two at a time. The block's conversion and isolation benches are not built yet and will add to it.
