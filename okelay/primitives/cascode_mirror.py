@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from ..layout.grid import Cell, LayoutError
 from ..tech import pcells
 from ..tech.rules import GRID, rule
+from . import checks
 from .rings import ptap_ring
 
 PORTS = ["IIN", "IOUT", "VSS"]
@@ -47,22 +48,40 @@ class CascodeMirrorParams:
     cascode: bool = True
 
     def __post_init__(self):
-        if not isinstance(self.ratio, int) or self.ratio < 1:
-            raise LayoutError(f"ratio {self.ratio} is not a whole number of at least 1")
+        for name in ("ratio", "input_units", "fingers", "cascode_fingers", "dummies"):
+            checks.integer(name, getattr(self, name))
+        for name in ("width", "cascode_width", "bias_resistor_width", "bias_resistor_length"):
+            checks.length(name, getattr(self, name))
+        for name in ("length", "cascode_length"):
+            checks.length(name, getattr(self, name), checks.GATE_PITCH, checks.GATE_REASON)
+        checks.positive("input_current", self.input_current, "A")
+        checks.flag("cascode", self.cascode)
+        if self.ratio < 1:
+            raise LayoutError(f"ratio = {self.ratio} is not a whole number of at least 1")
         if self.input_units < 1 or self.ratio * self.input_units % 2:
             raise LayoutError(
-                f"{self.ratio * self.input_units} output units do not split evenly"
+                f"ratio = {self.ratio} and input_units = {self.input_units} give"
+                f" {self.ratio * self.input_units} output units, which do not split evenly"
                 " on both sides of the input units")
-        for name, fingers in (("bottom", self.fingers), ("cascode", self.cascode_fingers)):
+        for name, fingers in (("fingers", self.fingers), ("cascode_fingers", self.cascode_fingers)):
             if fingers < 2 or fingers % 2:
                 raise LayoutError(
-                    f"{fingers} {name} fingers: a unit needs an even finger count so that"
+                    f"{name} = {fingers}: a unit needs an even finger count so that"
                     " both outer strips belong to the same net")
         if self.dummies < 1:
-            raise LayoutError("every row needs a dummy unit at each end")
+            raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy unit at each end")
+        for size in self.sizes():
+            checks.finger(*size)
         pcells.check_mos(self.unit_params())
         pcells.check_mos(self.cascode_params())
         pcells.check_resistor(self.resistor_params())
+        for size in self.sizes():
+            checks.finger(*size, checks.BUS_PITCH, checks.BUS_REASON)
+
+    def sizes(self):
+        """Width and finger count of the bottom and the cascode unit, with their names."""
+        return (("width", self.width, "fingers", self.fingers),
+                ("cascode_width", self.cascode_width, "cascode_fingers", self.cascode_fingers))
 
     @property
     def output_units(self):
@@ -196,6 +215,19 @@ def _strip_via(cell, x, strip, span, net):
     return centre
 
 
+def _check_room(params):
+    """Refuse fingers too narrow for a bus over each half, 150 nm in from both ends.
+
+    Only the layout needs the room, and the limiter's netlists are also made
+    with tail units narrower than that."""
+    for width_name, width, fingers_name, fingers in params.sizes()[:2 if params.cascode else 1]:
+        finger = width // fingers
+        if finger // 2 - 300 < checks.VIA1_BOX:
+            raise LayoutError(
+                f"{width_name} = {width} nm over {fingers_name} = {fingers} gives {finger} nm fingers,"
+                " which leave no room for a bus over half a finger")
+
+
 def _layout_single(name, params):
     """Draw one row of units with dummies in a ptap ring, without cascodes or bias resistor."""
     cell = Cell(name)
@@ -276,6 +308,7 @@ def layout(name, params):
 
     Without cascodes the mirror is one row of units in its ring.
     """
+    _check_room(params)
     if not params.cascode:
         return _layout_single(name, params)
     cell = Cell(name)

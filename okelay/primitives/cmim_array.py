@@ -6,6 +6,7 @@ from ..layout.grid import Cell, LayoutError
 from ..tech import pcells
 from ..tech.layers import gds_layer
 from ..tech.rules import GRID, rule, snap
+from . import checks
 
 MIM_MIN_AREA = 1.3        # um2, MIM.f
 MIM_MAX_AREA = 5625.0     # um2, MIM.g
@@ -30,11 +31,15 @@ class CapArrayParams:
     interleaved: bool = False
 
     def __post_init__(self):
+        checks.integer("units", self.units)
+        checks.flag("interleaved", self.interleaved)
+        checks.length("width", self.width)
+        checks.length("length", self.length)
         if self.units < 4 or self.units % 4:
             arrangement = ("two rows of an even number of units each, half of each row on one net"
                            if self.interleaved else
                            "groups of 2 x 2, the only arrangement in which every unit leads straight out of the array")
-            raise LayoutError(f"{self.units} units do not split into {arrangement}")
+            raise LayoutError(f"units = {self.units} do not split into {arrangement}")
         for name, value in (("width", self.width), ("length", self.length)):
             if value < rule("MIM.a"):
                 raise LayoutError(
@@ -153,12 +158,16 @@ def netlist(name, params):
 
 
 def _spacing(params):
-    """Narrow gap, channel gap and lead offset between MIM edges."""
+    """Narrow gaps, channel gap and lead offsets between MIM edges, each narrow gap and offset as (x, y)."""
     mim, plate = unit_shapes(params)
-    inset = plate[0][0] - mim[0][0]
-    narrow = snap(max(rule("MIM.b"), rule("TM1.b") - 2 * inset))
-    offset = snap(max(rule("MIM.e"), rule("TM1.b") - inset))
-    channel = 2 * offset + 2 * LEAD + rule("TM1.b")
+
+    # Space x and y apart. The PCell fits its vias along each side on its
+    # own, so a unit that is not square has a plate inset that differs
+    # between x and y.
+    insets = (plate[0][0] - mim[0][0], plate[0][1] - mim[0][1])
+    narrow = tuple(snap(max(rule("MIM.b"), rule("TM1.b") - 2 * inset)) for inset in insets)
+    offset = tuple(snap(max(rule("MIM.e"), rule("TM1.b") - inset)) for inset in insets)
+    channel = 2 * offset[0] + 2 * LEAD + rule("TM1.b")
     return narrow, channel, offset
 
 
@@ -175,8 +184,8 @@ def layout(name, params):
     # Place units, with a lead channel inside each group
     xs = [0]
     for column in range(params.columns - 1):
-        xs.append(xs[-1] + width + (channel if column % 3 == 1 else narrow))
-    ys = [row * (length + narrow) for row in range(ROWS)]
+        xs.append(xs[-1] + width + (channel if column % 3 == 1 else narrow[0]))
+    ys = [row * (length + narrow[1]) for row in range(ROWS)]
     for column, x in enumerate(xs):
         for row, y in enumerate(ys):
             cell.place_at("cmim", unit, (x, y), name=f"C{column}_{row}")
@@ -197,10 +206,10 @@ def layout(name, params):
         mx0, _, mx1, _ = box(mim, column, row)
         px0, py0, px1, py1 = box(plate, column, row)
         if column % 3 == 1:
-            lead = (mx1 + offset, mx1 + offset + LEAD)
+            lead = (mx1 + offset[0], mx1 + offset[0] + LEAD)
             cell.rect("TopMetal1", ((px0, py0), (lead[1], py1)), port)
         else:
-            lead = (mx0 - offset - LEAD, mx0 - offset)
+            lead = (mx0 - offset[0] - LEAD, mx0 - offset[0])
             cell.rect("TopMetal1", ((lead[0], py0), (px1, py1)), port)
         if row == UPPER:
             cell.rect("TopMetal1", ((lead[0], py0), (lead[1], top)), port)
@@ -236,7 +245,7 @@ def _interleaved_layout(name, params):
     unit = params.unit_params()
     mim, plate = unit_shapes(params)
     narrow, _, offset = _spacing(params)
-    pitch_x, pitch_y = params.width + narrow, params.length + narrow
+    pitch_x, pitch_y = params.width + narrow[0], params.length + narrow[1]
 
     # Place units
     for column in range(params.columns):
@@ -245,8 +254,8 @@ def _interleaved_layout(name, params):
 
     # Run every lead out of its row, centred on its unit, and end it where a
     # bar across the lead ends keeps clear of every MIM and top plate
-    top = pitch_y + mim[1][1] + offset + LEAD
-    bottom = mim[0][1] - offset - LEAD
+    top = pitch_y + mim[1][1] + offset[1] + LEAD
+    bottom = mim[0][1] - offset[1] - LEAD
     for (column, row), port in floorplan(params).items():
         x, y = column * pitch_x, row * pitch_y
         centre = snap(x + (plate[0][0] + plate[1][0]) // 2 - LEAD // 2)

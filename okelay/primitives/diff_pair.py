@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..layout.grid import Cell, LayoutError, placement_grid
 from ..tech import pcells
 from ..tech.rules import GRID, rule
+from . import checks
 from .mos import gate_strap, strips as unit_strips
 from .rings import ptap_ring
 
@@ -26,6 +27,7 @@ BUS_SPACE = 220
 VIA1_BOX = 290        # one Via1 with its endcap enclosure
 STUB_MARGIN = 160
 DRAIN_COLUMN = 400
+METAL3_MIN_AREA = 144000   # nm2, M3.d
 TRUNK_CLEARANCE = 400
 TRUNK_SPACE = 400
 DRAIN_TRUNK = 1000
@@ -53,21 +55,38 @@ class DiffPairParams:
     kind: str = "nmos"
 
     def __post_init__(self):
+        checks.integer("fingers", self.fingers)
+        checks.integer("dummies", self.dummies)
+        checks.length("width", self.width)
+        checks.length("length", self.length, checks.GATE_PITCH, checks.GATE_REASON)
+        if not isinstance(self.kind, str):
+            raise checks.ParameterTypeError(f"kind = {self.kind!r} is of type {type(self.kind).__name__}, not a string")
         if self.kind not in KINDS:
             raise LayoutError(f"kind {self.kind!r} is neither nmos nor pmos")
-        if self.fingers % (2 * UNITS):
+        if self.fingers < 2 * UNITS or self.fingers % (2 * UNITS):
             raise LayoutError(
-                f"{self.fingers} fingers per side do not split into {UNITS} units of an even finger count,"
-                " which the mirrored row needs")
-        if self.width % self.fingers or self.finger_width % GRID:
-            raise LayoutError(f"{self.width} nm over {self.fingers} fingers is off the {GRID} nm grid")
+                f"fingers = {self.fingers} per side do not split into {UNITS} units of an even finger count"
+                " (two or more), which the mirrored row needs")
+        checks.finger("width", self.width, "fingers", self.fingers)
         if self.dummies < 1:
-            raise LayoutError("every row needs a dummy column at each end")
+            raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy column at each end")
         pcells.check_mos(self.unit_params())
         low, _ = buses(self.finger_width)
         if low[1] - low[0] < VIA1_BOX:
             raise LayoutError(
-                f"finger width {self.finger_width / 1e3:g} um leaves no room for a source and a drain bus")
+                f"width = {self.width} nm over fingers = {self.fingers} gives {self.finger_width} nm fingers,"
+                " which leave no room for a source and a drain bus")
+
+        # Refuse a unit too narrow for the Metal3 pad of its source stack
+        drawn = pcells.draw(self.kind, self.unit_params())
+        active = max(drawn.shapes[(1, 0)], key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        unit_width = active[1][0]
+        _, source_bus = buses(self.finger_width)
+        pad = (unit_width - 2 * STUB_MARGIN - DRAIN_COLUMN - rule("Mn.e")) * (source_bus[1] - source_bus[0])
+        if pad < METAL3_MIN_AREA:
+            raise LayoutError(
+                f"length = {self.length} nm and width = {self.width} nm over fingers = {self.fingers} leave"
+                f" a source pad of {pad / 1e6:g} um2 on Metal3, under M3.d ({METAL3_MIN_AREA / 1e6:g} um2)")
 
     @property
     def finger_width(self):

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError, placement_grid
 from ..tech import pcells
-from ..tech.rules import rule
+from ..tech.rules import GRID, rule
+from . import checks
 from .rings import ptap_ring
 
 SALBLOCK_SPACE = 420   # Sal.b between neighbouring units
@@ -23,11 +24,16 @@ class ResistorArrayParams:
     dummies: int = 1
 
     def __post_init__(self):
+        checks.integer("units", self.units)
+        checks.integer("dummies", self.dummies)
+        checks.length("width", self.width)
+        checks.length("length", self.length)
         if self.units < 2:
-            raise LayoutError("an array needs at least two units")
+            raise LayoutError(f"units = {self.units}: an array needs at least two units")
         if self.dummies < 1:
-            raise LayoutError("the array needs a dummy unit at each end")
+            raise LayoutError(f"dummies = {self.dummies}: the array needs a dummy unit at each end")
         pcells.check_resistor(self.unit_params())
+        checks.length("width", self.width, 2 * GRID, "so a lead centred on its terminal falls off the 5 nm grid")
 
     def unit_params(self):
         return {"w": pcells.um(self.width), "l": pcells.um(self.length), "b": 0, "ps": "0.18u"}

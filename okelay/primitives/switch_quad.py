@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..blocks import switch_sizing
 from ..layout.grid import Cell, LayoutError, row_grid
 from ..tech import pcells
+from . import checks
 from .mos import gate_strap, strips as unit_strips
 from .rings import ptap_ring
 from ..tech.rules import GRID, rule
@@ -50,6 +51,12 @@ LO_CROSSING = 500
 PIN = 1000
 
 
+def _buses(height):
+    """Source bus over the upper half of the fingers, drain bus over the lower."""
+    half = height // 2
+    return (half + 150, height - 150), (150, half - 150)
+
+
 @dataclass(frozen=True)
 class SwitchQuadParams:
     """Switch size per switch, in nm; four units make one switch."""
@@ -61,15 +68,27 @@ class SwitchQuadParams:
     units: int = 4
 
     def __post_init__(self):
+        checks.integer("units", self.units)
+        checks.integer("fingers", self.fingers)
+        checks.integer("dummies", self.dummies)
+        checks.length("width", self.width)
+        checks.length("length", self.length, checks.GATE_PITCH, checks.GATE_REASON)
         if self.units != 4:
-            raise LayoutError("the quad is drawn with four units per switch")
-        if self.fingers % (2 * self.units):
+            raise LayoutError(f"units = {self.units}: the quad is drawn with four units per switch")
+        if self.fingers < 2 * self.units or self.fingers % (2 * self.units):
             raise LayoutError(
-                f"{self.fingers} fingers do not split into {self.units} units of an even finger count,"
-                " which the mirrored row needs")
+                f"fingers = {self.fingers} do not split into {self.units} units of an even finger count"
+                " (two or more), which the mirrored row needs")
         if self.dummies < 1:
-            raise LayoutError("every row needs a dummy column at each end")
+            raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy column at each end")
+        finger = checks.finger("width", self.width, "fingers", self.fingers)
         pcells.check_mos(self.unit_params())
+
+        checks.finger("width", self.width, "fingers", self.fingers, checks.BUS_PITCH, checks.BUS_REASON)
+        if min(high - low for low, high in _buses(finger)) < checks.VIA1_BOX:
+            raise LayoutError(
+                f"width = {self.width} nm over fingers = {self.fingers} gives {finger} nm fingers,"
+                " which leave no room for a source and a drain bus")
 
     @property
     def unit_fingers(self):
@@ -172,12 +191,6 @@ def axis(params):
     origins = columns(params)
     middle = params.dummies + len(ORDER) // 2
     return (origins[middle - 1] + origins[middle] + origins[1] - origins[0] - GAP) // 2
-
-
-def _buses(height):
-    """Source bus over the upper half of the fingers, drain bus over the lower."""
-    half = height // 2
-    return (half + 150, height - 150), (150, half - 150)
 
 
 def _crossing(cell, centre, pair, bands, width):

@@ -67,7 +67,9 @@ def microns(value):
 
 def um(nm):
     """Format a length in nm as a kit parameter string in um."""
-    return f"{round(nm) / 1000:g}u"
+    # Print every nm. The six digits of :g would round a length of 1 mm and over.
+    text = f"{round(nm) / 1000:.3f}".rstrip("0").rstrip(".")
+    return f"{text}u"
 
 
 # Parameter checks
