@@ -6,9 +6,10 @@ architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
 okelay architecture, section Order of work, land. Steps 1 to 4 (the switch
 quad, the arrays, the ring mixer and its balanced floorplan, and the LO
-limiter's primitives) are done, and of step 5 the limiter's circuit is
-settled on its schematic while its layout is not drawn, so many of the
-covering tests belong to later steps. Every open item is held in the pending list under the key
+limiter's primitives) are done. Step 5, the limiter finished, is drawn and
+extracted, and its duty cycle and LO-absent rows after extraction stand open
+with their figures (LO limiter, section Duty cycle after extraction). Many of
+the covering tests belong to later steps. Every open item is held in the pending list under the key
 named in its row, and you can follow it there until its step closes it.
 
 The checks that exist so far are the unit tests under ``tests/`` and the
@@ -299,9 +300,11 @@ keeps the numbering of the project's review record.
        the two on opposite rails, and no crossing, at every corner and in
        every sample. ``tests/test_lo_absent.py`` fails a record with one
        crossing, one with both nets at mid-rail, and a missing one. On the
-       schematic every net lies within 0.002 % of its rail at the seven
-       corners and in 40 samples.
-     - Met on the schematic. The rows wait for the limiter's layout.
+       extracted limiter (clean-clone CI run of commit d1d9949) every net
+       lies within 1.47 % of its rail at tt and ff_cold and in 10 samples,
+       and at ss_hot 86.5 % away with one crossing.
+     - Met after extraction at tt, ff_cold and in the samples. The ss_hot
+       corner stands open in ``signoff/pending``.
    * - 12
      - IF capacitors not common-centroid, mostly dummies
      - medium
@@ -333,9 +336,10 @@ keeps the numbering of the project's review record.
        0.75 vdd and the converters' at 0.65 vdd. An own row measures the
        tail mirror at the lowest tail node.
      - ``tests/test_lo_limiter_headroom.py`` at the seven corners: the
-       least Vds - Vdsat is 70 mV (ss_hot), and a tail of 0.5 um units
-       fails it. The ``tail_headroom`` row of ``signoff/primitives.toml``
-       reads 4.0 % to 13.0 % of ratio error at 0.2 V.
+       least Vds - Vdsat is 51 mV (ss_hot, tails of 200 uA), and a tail of
+       0.5 um units fails it. The ``tail_headroom`` row of
+       ``signoff/primitives.toml`` reads 5.6 % to 12.7 % of ratio error at
+       0.2 V on the extracted tail with 68 uA in.
      - Saturation met. The mirror row stands open in ``signoff/pending``
        with its figure.
    * - 14
@@ -365,4 +369,70 @@ keeps the numbering of the project's review record.
        the drive nets on opposite rails.
      - The ``lo_absent`` rows, as for finding 11. A mid-rail record gives
        about 50 % in ``tests/test_lo_absent.py``.
-     - Met on the schematic.
+     - As for finding 11.
+   * - 18
+     - Interleaved array against the dummy rule
+     - medium
+     - A 2 by 4 checkerboard of IF capacitors needs no dummy, but a rule
+       check that demands dummy rows everywhere either fails a correct mixer
+       or exempts the array, and then a removed dummy is never caught.
+     - Every parameter object lists the dummies it requires
+       (``required_dummies``), the interleaved array an empty list and the
+       limiter the end dummies of its driver row and divider. The layout
+       rule check reads that list.
+     - ``tests/test_dummies.py`` (every listed dummy is an instance of the
+       drawn cell and a dummy line of the netlist, for every primitive
+       cell) and ``tests/test_lo_limiter.py`` for the limiter's own cells.
+       The rule check and the fault that removes a listed dummy are not
+       built yet.
+     - Open: ``okelay:layout_rule_check`` and
+       ``okelay:fault:cap_dummy_removed`` in ``signoff/pending``.
+
+Parameters that the primitives refuse
+-------------------------------------
+
+Trying the library as a new user would found parameter sets that the
+generators accepted and then drew wrong or failed on late. Every parameter
+object now refuses them when it is made, before any GDS or netlist is
+written, with a message that names the parameter and the rule. Each case is
+tested with one value just past the limit and one just inside it, in
+``tests/test_parameters.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - Now
+     - Test
+   * - cmim unit longer than it is wide (6.5 um by 9 um)
+     - drawn, then DRC failed TM1.b, because the row gap used the plate's
+       inset in x for both directions
+     - the gaps follow the inset in each direction, and the unit draws clean
+     - ``test_cmim_unit_not_square_keeps_tm1_b``
+   * - MOS finger of no whole nm (8 um over 24 fingers)
+     - refused by the layout, or with a grid message
+     - refused with the finger width it would give
+     - ``test_finger_of_no_whole_nm``, ``test_finger_of_whole_nm``
+   * - width of 20001 nm
+     - rounded down to whole units in netlist and layout
+     - refused off the 5 nm grid, and every nm kept in the kit's parameters
+     - ``test_width_off_grid_refused``, ``test_width_exact_in_netlist``,
+       ``test_kit_string_keeps_every_nm``
+   * - negative width
+     - reported as an unreadable kit length
+     - refused as not positive
+     - ``test_width_not_positive``
+   * - ``fingers=0``
+     - ZeroDivisionError
+     - refused as not positive
+     - ``test_fingers_zero``
+   * - a string or a float where a count goes
+     - TypeError without the parameter's name, or a late kit failure
+     - TypeError naming the parameter
+     - ``test_wrong_type``
+   * - rppd width off the grid
+     - failed in the layout
+     - refused off the 5 nm grid
+     - ``test_resistor_width_off_grid``
+

@@ -56,6 +56,32 @@ The limits files are copies of the locked specification and are never edited her
 
 Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), and the findings of the design review with the tests that cover them (Design review).
 
+## Using the library from Python
+
+Each primitive is a module in `okelay/primitives/` with a frozen parameter class, a `layout(name, params)` that returns an `okelay.layout.grid.Cell`, and a `netlist(name, params)` that returns the SPICE subcircuit of the same drawing. Every length is an integer in nm on the 5 nm grid, and every count an integer. A parameter set that the generator cannot draw, or that the kit's PCells would draw broken, is refused with a `LayoutError` (a `TypeError` for a wrong type) when the object is made, and the message names the parameter and the rule.
+
+```
+from okelay.layout import gds
+from okelay.primitives import diff_pair
+
+params = diff_pair.DiffPairParams(width=16000, length=350, fingers=16, kind="pmos")
+cell = diff_pair.layout("my_pair", params)
+gds.write(cell, "build/gds/my_pair.gds")
+with open("build/spice/my_pair.spice", "w") as handle:
+    handle.write(diff_pair.netlist("my_pair", params))
+print(params.required_dummies())
+```
+
+| Module | Parameter class | Ports |
+| --- | --- | --- |
+| `switch_quad` | `SwitchQuadParams` (width, length, fingers, dummy columns) | RFP RFN IFP IFN LOP_D LON_D VSS |
+| `diff_pair` | `DiffPairParams` (width, length, fingers per side, dummies, nmos or pmos) | DA DB GA GB S and the body |
+| `cascode_mirror` | `CascodeMirrorParams` (ratio, unit sizes, `cascode=False` for one device a unit) | IIN IOUT VSS |
+| `rppd_array` | `ResistorArrayParams` (units, width, length, dummies) | A1 B1 ... VSS |
+| `cmim_array` | `CapArrayParams` (units, width, length, `interleaved`) | T1 ... B |
+
+To judge your own cell, add it to `CELLS` in `okelay/build.py` so that `make build` writes its GDS and SPICE, list it in a signoff configuration (as `signoff/primitives.toml` lists the primitives), and run `signoff run` on that configuration from the project's root. `signoff run` compares the project's copy of the specification with the locked one, so the locked specification must sit beside the checkout as `../shared`. `make check` exits 0 on a `SIGNOFF OPEN` result, whose failures all stand in `signoff/pending`, and only `SIGNOFF PASS` is signed off.
+
 ## Layout flow
 
 Each kit device is an SG13_dev PCell. okelay loads the kit's PCell library into `klayout.db`, draws each parameter set once in a scratch layout, and wraps it as a laygo2 `ParameterizedInstanceTemplate` whose bounding box and pins come from that drawing. Instances are placed on a laygo2 `PlacementGrid` at the device pitch, on the 5 nm grid. Wires and vias are laygo2 rectangles in the same design. Their widths and spaces come from the kit's rules in `okelay/tech/rules.py`, and via arrays are sized to the enclosure and array-space rules. The generators place wires at coordinates computed from those rules and from the scratch drawings, not on laygo2 routing grids, because every primitive so far is routed by its own symmetric pattern. GDS is written by okelay through `klayout.db`, where each placed template becomes a PCell variant of SG13_dev. laygo2's own GDS writer needs gdspy and cannot place kit PCells, so it is not used.
@@ -101,6 +127,8 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
 | `output_pmos.patch`: the PMOS of the buffer that drives `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block and its limiter bench exist |
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
+| `if_short.patch`: a TopMetal1 strap joins the upper `IFN` and `IFP` bars of the IF load | `lvs:ring_mixer` |
+| `contact_spacing.patch`: one Via4 cut of an IF feed moved 200 nm towards its neighbour | `drc:ring_mixer` |
 
 The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries come with the block's benches, and the output PMOS patch must first be drawn again on the mirrored drivers.
 
