@@ -31,17 +31,21 @@ def gds_texts(cell, path):
     return sorted(texts)
 
 
-def cascode_roles(cell, params):
-    # classify each cascode by the nets drawn inside its width
+def unit_roles(cell, unit=None, input_net="X"):
+    # classify each unit of one size by the nets drawn inside its width
     roles = []
     for cellname, placed, (x, _), drawn in sorted(cell.instances, key=lambda instance: instance[2][0]):
-        if cellname != "nmos" or placed != params.cascode_params():
+        if cellname != "nmos" or (unit is not None and placed != unit):
             continue
         right = x + drawn.bbox[1][0]
         nets = {shape.netname for shape in cell.design.rects.values()
                 if shape.layer[0] in ("Metal1", "Via1") and x <= shape.xy[0][0] and shape.xy[1][0] <= right}
-        roles.append("out" if "IOUT" in nets else "in" if "X" in nets else "dummy" if nets == {"VSS"} else None)
+        roles.append("out" if "IOUT" in nets else "in" if input_net in nets else "dummy" if nets == {"VSS"} else None)
     return roles
+
+
+def cascode_roles(cell, params):
+    return unit_roles(cell, params.cascode_params())
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -141,16 +145,7 @@ def tail():
 
 
 def row_roles(cell):
-    # classify each unit by the nets drawn inside its width
-    roles = []
-    for cellname, _, (x, _), drawn in sorted(cell.instances, key=lambda instance: instance[2][0]):
-        if cellname != "nmos":
-            continue
-        right = x + drawn.bbox[1][0]
-        nets = {shape.netname for shape in cell.design.rects.values()
-                if shape.layer[0] in ("Metal1", "Via1") and x <= shape.xy[0][0] and shape.xy[1][0] <= right}
-        roles.append("out" if "IOUT" in nets else "in" if "IIN" in nets else "dummy" if nets == {"VSS"} else None)
-    return roles
+    return unit_roles(cell, input_net="IIN")
 
 
 def overlaps(first, second):
