@@ -322,7 +322,12 @@ lie within 0.89 % of their rails at tt and 1.47 % at ff_cold, and within 0.92 %
 in all 10 samples at tt, with no crossing. At ss_hot they are still 86.5 % of
 vdd away from their rails in the window and cross once: the chain with its
 wiring resolves its rest state too slowly there, as it fails to toggle with the
-LO. Both rows stand in ``signoff/pending``.
+LO. The rest state is marginal at tt as well. The clean-clone run of commit
+0a66675, with the same design, gave the same figures at the three corners
+(86.1 % at ss_hot) but put sample 10 98.2 % from its rails with two crossings,
+because Magic's extraction of one GDS differs from run to run and the samples
+then start from slightly different netlists. All four rows stand in
+``signoff/pending``.
 
 On the schematic of the previous design (``signoff sim signoff/rx_mixer.toml
 lo_absent``, seven corners and 40 samples, netlist of commit 58ccb6b), the
