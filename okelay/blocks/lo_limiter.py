@@ -188,7 +188,7 @@ def connections(name, params=DEFAULT):
         if index < stages:
             items.append((f"XRC{index}", f"{name}_coupling", _array_nets(["vcm", "vcm"], list(inputs))))
         else:
-            items.append((f"XRK", f"{name}_converter_coupling", _array_nets(list(inputs), ["vcc", "vcc"])))
+            items.append(("XRK", f"{name}_converter_coupling", _array_nets(list(inputs), ["vcc", "vcc"])))
 
     # Convert to CMOS in two mirror-loaded pairs with swapped inputs
     for side, (positive, negative), index in (("p", inputs, stages + 1), ("n", inputs[::-1], stages + 2)):

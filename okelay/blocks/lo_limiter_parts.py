@@ -43,12 +43,11 @@ def cap_pair(name, side, top="below", bottom="below"):
         cell.place_at("cmim", params, (x, 0), name=f"C{index}")
         left, right = x + mx0, x + mx1
         plate_left, plate_right = x + tx0, x + tx1
-        inner = (plate_right - LEAD, plate_right) if index == 0 else (plate_left, plate_left + LEAD)
+        lead = (plate_right - LEAD, plate_right) if index == 0 else (plate_left, plate_left + LEAD)
         outer = (left, left + LEAD) if index == 0 else (right - LEAD, right)
 
         # Run the top plate past the bottom plate onto a Metal5 pad on the inner side
         low, high = pad(top)
-        lead = inner
         span = (low, ty1) if top == "below" else (ty0, high)
         cell.rect("TopMetal1", ((lead[0], span[0]), (lead[1], span[1])), top_port)
         via_left = snap((lead[0] + lead[1]) // 2 - TOP_VIA // 2 - GRID // 2)

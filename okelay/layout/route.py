@@ -119,10 +119,8 @@ class Router:
         for index in range(low, high):
             self.via(f"Via{index + 1}", box, net)
 
-    def _try(self, net, metal, pad_x, x, pad_y, span, width, lowest, riser_index, avoid):
+    def _try(self, net, metal, pad_x, x, pad_y, span, width, lowest, riser_index):
         """Draw the pad at pad_x and a riser at x, joined on the riser metal, if all of it is free."""
-        if any(a - width <= x <= b + width for a, b in avoid):
-            return False
         if any(x != other and abs(x - other) < width + rule("Mn.e") + 60 for other in self.columns.get(net, ())):
             return False
         pad = ((pad_x - width // 2, pad_y[0]), (pad_x + width // 2, pad_y[1]))
@@ -146,7 +144,7 @@ class Router:
 
     # Risers
 
-    def riser(self, net, metal, pin, target, width=600, avoid=()):
+    def riser(self, net, metal, pin, target, width=600):
         """Draw a via stack on a pin and a riser from it to the span target, and return the riser's x."""
         (px0, py0), (px1, py1) = pin
         low, high = target
@@ -166,13 +164,13 @@ class Router:
         offsets = sorted(range(-(reach // STEP) * STEP, reach + 1, STEP), key=abs)
         for offset in offsets:
             x = centre + offset
-            if self._try(net, metal, x, x, pad_y, span, width, lowest, riser_index, avoid):
+            if self._try(net, metal, x, x, pad_y, span, width, lowest, riser_index):
                 return x
 
         # Jog sideways on the riser metal from a pad in the pin's middle
         for distance in range(reach + STEP, reach + JOG + 1, STEP):
             for x in (centre - distance, centre + distance):
-                if self._try(net, metal, centre, x, pad_y, span, width, lowest, riser_index, avoid):
+                if self._try(net, metal, centre, x, pad_y, span, width, lowest, riser_index):
                     return x
         column = (centre - width // 2, centre + width // 2)
         rise = ((column[0], span[0]), (column[1], span[1]))
