@@ -11,7 +11,7 @@ limiter_core: LO limiter driving the ring mixer's switch gates
 .param flo=1g alo=0.05
 
 xlim lop lon lop_d lon_d vdd 0 lo_limiter
-xmix rfp rfn ifp ifn lop_d lon_d 0 ring_mixer
+xmix rfp rfn ifp ifn lop_d lon_d 0 vdd ring_mixer
 rrfp rfp 0 50
 rrfn rfn 0 50
 cifp ifp 0 100f

@@ -5,7 +5,7 @@ lo_absent: LO limiter with no LO, driving the ring mixer's switch gates
 * with a 20 ps step limit. The drive nets must hold one static state on
 * opposite rails, and the window from 20 ns to 40 ns is judged.
 xlim lop lon lop_d lon_d vdd 0 lo_limiter
-xmix rfp rfn ifp ifn lop_d lon_d 0 ring_mixer
+xmix rfp rfn ifp ifn lop_d lon_d 0 vdd ring_mixer
 rrfp rfp 0 50
 rrfn rfn 0 50
 cifp ifp 0 100f

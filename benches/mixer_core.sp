@@ -8,7 +8,8 @@ mixer_core: ring mixer with an ideal LO
 .param emf=0.0372
 .options reltol=1e-5
 
-xdut rfp rfn ifp ifn lop lon 0 ring_mixer
+xdut rfp rfn ifp ifn lop lon 0 vdd ring_mixer
+vdd vdd 0 {vdd}
 cifp ifp 0 100f
 cifn ifn 0 100f
 

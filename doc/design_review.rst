@@ -383,10 +383,13 @@ keeps the numbering of the project's review record.
      - ``tests/test_dummies.py`` (every listed dummy is an instance of the
        drawn cell and a dummy line of the netlist, for every primitive
        cell) and ``tests/test_lo_limiter.py`` for the limiter's own cells.
-       The rule check and the fault that removes a listed dummy are not
-       built yet.
-     - Open: ``okelay:layout_rule_check`` and
-       ``okelay:fault:cap_dummy_removed`` in ``signoff/pending``.
+       The layout rule check (``tests/test_layout_rules.py``) finds each
+       listed dummy by its instance name in the GDS, and the own rows
+       ``layout_missing_dummies`` hold the count at 0. The faults
+       ``dummy_row_removed`` (switch quad) and ``cap_dummy_removed`` (the
+       plain capacitor array, because the interleaved one lists none) must
+       fail that row.
+     - Closed.
 
 Parameters that the primitives refuse
 -------------------------------------
@@ -436,3 +439,12 @@ tested with one value just past the limit and one just inside it, in
      - refused off the 5 nm grid
      - ``test_resistor_width_off_grid``
 
+   * - guard ring of 1 um ntap strips whose side strips put contacts under
+       Cnt.b at the corners (side strips of 8.82 um)
+     - not drawn before; the PMOS pair's 1 um ntap ring fails Cnt.b at some
+       widths, as ``signoff/pending`` lists
+     - ``GuardRingParams`` refuses it, and its default strips of 1.1 um draw
+       clean at every length
+     - ``test_corner_refusal_agrees_with_deck`` (the kit's deck agrees at a
+       refused and an accepted length), ``test_refused``,
+       ``test_accepted_at_the_limit`` (``tests/test_guard_ring.py``)

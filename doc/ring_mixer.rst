@@ -3,9 +3,11 @@ Ring mixer
 
 The ring mixer is the switch quad with its IF load. Each IF pin has one rppd
 unit and four cap_cmim units to ``VSS``, so the switches carry no DC current
-and the RF and IF nodes sit at 0 V. The cell ``ring_mixer`` uses
-``switch_quad_small``, and ``ring_mixer_wide`` is the same cell with
-``switch_quad_large``.
+and the RF and IF nodes sit at 0 V. The cell ``ring_mixer`` uses the devices
+of ``switch_quad_small``, and ``ring_mixer_wide`` is the same cell with those
+of ``switch_quad_large``. In both, the switch row sits inside an NBL guard
+ring (see the Guard ring guide), so its p-well is isolated from the substrate
+that the limiter shares.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,10 @@ and the RF and IF nodes sit at 0 V. The cell ``ring_mixer`` uses
      - LO drive at the switch gates, 0 V to vdd, on Metal4 at the quad's axis, a switch is on while its gate is high
    * - ``VSS``
      - supply
-     - substrate, rings, load return
+     - substrate, the switches' isolated p-well, rings, load return
+   * - ``VDD``
+     - supply
+     - NWell and nBuLay of the guard ring, on the lower ntap strip's Metal1; it carries no current
 
 Load
 ----
@@ -59,8 +64,9 @@ left and ``IFN`` on the right. The bottom plates are one Metal5 sheet.
 The resistor array stands under the MIM, centred on the axis. Its left unit
 belongs to ``IFN`` and its right unit to ``IFP``, and each lead runs up on
 Metal2 under the bottom plates to the Metal5 feed of its own upper bar. The
-resistor ends, the resistors' ptap ring and the quad's ring are tied to the
-bottom-plate sheet with via stacks on both sides.
+resistor ends, the resistors' ptap ring and the quad's ptap ring are tied to
+the bottom-plate sheet with via stacks on both sides. The quad's ties run on
+Metal2 over the guard ring's ntap ring.
 
 .. list-table:: Area of the bounding box, figure ``ring_mixer.area_um2`` of ``signoff run signoff/rx_mixer_ci.toml``
    :header-rows: 1

@@ -6,7 +6,7 @@ import sys
 
 from .blocks import lo_limiter, ring_mixer
 from .layout import gds
-from .primitives import cascode_mirror, cmim_array, diff_pair, rppd_array, switch_quad
+from .primitives import cascode_mirror, cmim_array, diff_pair, guard_ring, rppd_array, switch_quad
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
@@ -19,6 +19,8 @@ CELLS = {
     "diff_pair_large": (diff_pair, diff_pair.LARGE),
     "cascode_mirror_small": (cascode_mirror, cascode_mirror.SMALL),
     "cascode_mirror_large": (cascode_mirror, cascode_mirror.LARGE),
+    "guard_ring_small": (guard_ring, guard_ring.SMALL),
+    "guard_ring_large": (guard_ring, guard_ring.LARGE),
     "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
     "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),

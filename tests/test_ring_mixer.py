@@ -21,8 +21,10 @@ def test_netlist():
     text = ring_mixer.netlist("ring_mixer", ring_mixer.DEFAULT)
     subcircuits = re.findall(r"^\.subckt (\S+)", text, re.M)
     print(f"subcircuits: {subcircuits}")
-    assert subcircuits == ["switch_quad_small", "ring_mixer_rppd", "ring_mixer_cmim", "ring_mixer"]
+    assert subcircuits == ["ring_mixer_quad", "ring_mixer_rppd", "ring_mixer_cmim", "ring_mixer"]
     assert f".subckt ring_mixer {' '.join(ring_mixer.PORTS)}" in text
+    assert ".subckt ring_mixer_quad RFP RFN IFP IFN LOP_D LON_D VSS VDD" in text
+    assert re.search(r"^XQ RFP RFN IFP IFN LOP_D LON_D VSS VDD ring_mixer_quad$", text, re.M)
 
     # Each IF pin gets one resistor to VSS and half the capacitor units
     caps = re.search(r"^XC (.*) ring_mixer_cmim$", text, re.M).group(1).split()
@@ -47,7 +49,7 @@ def test_layout_ports(mixer):
     print(f"labels: {labels}")
     assert sorted(labels) == sorted(ring_mixer.PORTS)
     names = [sub.name for sub, _ in cell.subcells]
-    assert names == [params.quad_name, "ring_mixer_cmim", "ring_mixer_rppd"]
+    assert names == ["ring_mixer_quad", "ring_mixer_cmim", "ring_mixer_rppd"]
 
 
 def test_load_mirrors_with_pairs_swapped(mixer):
@@ -78,5 +80,20 @@ def test_load_mirrors_with_pairs_swapped(mixer):
 
 def test_wide_uses_large_quad():
     text = ring_mixer.netlist("ring_mixer_wide", ring_mixer.WIDE)
-    assert "XQ RFP RFN IFP IFN LOP_D LON_D VSS switch_quad_large" in text
-    print("ring_mixer_wide holds switch_quad_large")
+    assert "XQ RFP RFN IFP IFN LOP_D LON_D VSS VDD ring_mixer_wide_quad" in text
+    devices = [line.split(maxsplit=1)[1] for line in text.splitlines() if line.startswith(("XM", "XD"))]
+    large = [line.split(maxsplit=1)[1] for line in switch_quad.netlist("q", switch_quad.LARGE).splitlines()
+             if line.startswith(("XM", "XD"))]
+    print(f"ring_mixer_wide holds the {len(devices)} devices of switch_quad_large")
+    assert devices == large
+
+
+def test_quads_are_isolated():
+    # a quad given without isolation is still drawn inside the NBL guard ring
+    plain = ring_mixer.RingMixerParams(quad=switch_quad.SMALL)
+    for params in (ring_mixer.DEFAULT, ring_mixer.WIDE, plain):
+        assert params.quad.isolated
+    assert not switch_quad.SMALL.isolated and not switch_quad.LARGE.isolated
+    with pytest.raises(ValueError, match="SwitchQuadParams"):
+        ring_mixer.RingMixerParams(quad="switch_quad_small")
+    print("both mixers isolate their quads")

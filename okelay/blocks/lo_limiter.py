@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from ..layout import route
 from ..layout.grid import Cell, LayoutError
+from ..rules.needs import Needs
 from ..primitives import cascode_mirror, diff_pair, rppd_array
 from . import lo_limiter_drivers as drivers
 from . import lo_limiter_parts as parts
@@ -217,6 +218,22 @@ def _array_nets(tops, bottoms):
         nets[f"A{number}"] = top
         nets[f"B{number}"] = bottom
     return nets
+
+
+def needs(name, params=DEFAULT):
+    """What the layout rule check asks of the limiter and its cells."""
+    found = {name: Needs()}
+    for cell, (module, cell_params) in subcells(name, params).items():
+        found.update(module.needs(cell, cell_params))
+    own = {}
+    for listed in params.required_dummies():
+        cell, instance = listed.split("/")
+        own.setdefault(f"{name}_{cell}", []).append(instance)
+    found[f"{name}_divider"] = Needs(own.pop(f"{name}_divider"), "ptap")
+    found[f"{name}_drivers"] = Needs(own.pop(f"{name}_drivers"))
+    if own:
+        raise LayoutError(f"the limiter lists dummies in cells it does not draw: {sorted(own)}")
+    return found
 
 
 def netlist(name, params=DEFAULT):

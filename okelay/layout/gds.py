@@ -4,6 +4,10 @@ import os
 
 from ..tech import layers, pcells
 
+# GDS property attribute under which each placed device's instance name is
+# written, so that the layout rule check can find every listed dummy
+INSTANCE_NAME = 126
+
 
 def _layer(layout, name, purpose):
     number, datatype = layers.gds_layer(name, purpose)
@@ -20,9 +24,10 @@ def _write_cell(layout, cell, done, top=True):
 
     # Place kit PCells as SG13_dev variants
     library = pcells.library()
-    for cellname, params, (x, y), _ in cell.instances:
+    for (cellname, params, (x, y), _), name in zip(cell.instances, cell.instance_names):
         variant = layout.add_pcell_variant(library, library.layout().pcell_id(cellname), params)
-        target.insert(db.CellInstArray(variant, db.Trans(x, y)))
+        named = layout.properties_id({INSTANCE_NAME: name})
+        target.insert(db.CellInstArray(variant, db.Trans(x, y)), named)
 
     # Copy rectangles, and pins and labels of the top cell only, because a
     # subcell's port names would name nets of the cell above

@@ -44,6 +44,7 @@ class Cell:
         self.name = name
         self.design = Design(name=name, libname="okelay")
         self.instances = []
+        self.instance_names = []
         self.subcells = []
         self.labels = []
         self._count = 0
@@ -61,6 +62,7 @@ class Cell:
         self.design.place(instance, grid, mn)
         drawn = pcells.draw(cellname, params)
         self.instances.append((cellname, dict(params), tuple(int(v) for v in instance.xy), drawn))
+        self.instance_names.append(instance.name)
         return tuple(int(v) for v in instance.xy), drawn
 
     def place_at(self, cellname, params, xy, name=None):

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError
+from ..rules.needs import Needs
 from ..tech import pcells
 from ..tech.rules import GRID, rule
 from . import checks
@@ -150,6 +151,11 @@ def nets(role, column, cascode=True):
     if role == "in":
         return (middle, "X", "VSS"), ("X", "IIN", middle)
     return (middle, "X", "VSS"), ("IOUT", "IIN", middle)
+
+
+def needs(name, params):
+    """What the layout rule check asks of the mirror."""
+    return {name: Needs(params.required_dummies(), "ptap")}
 
 
 def netlist(name, params):

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError
+from ..rules.needs import Needs
 from ..tech import pcells
 from ..tech.layers import gds_layer
 from ..tech.rules import GRID, rule, snap
@@ -74,6 +75,11 @@ class CapArrayParams:
 
     def unit_params(self):
         return {"w": pcells.um(self.width), "l": pcells.um(self.length)}
+
+
+def needs(name, params):
+    """What the layout rule check asks of the array, which needs no tap ring."""
+    return {name: Needs(params.required_dummies())}
 
 
 def ports(params):

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError, placement_grid
+from ..rules.needs import Needs
 from ..tech import pcells
 from ..tech.rules import GRID, rule
 from . import checks
@@ -112,6 +113,11 @@ class DiffPairParams:
 
 SMALL = DiffPairParams()
 LARGE = DiffPairParams(width=16000, fingers=16)
+
+
+def needs(name, params):
+    """What the layout rule check asks of the pair."""
+    return {name: Needs(params.required_dummies(), "ptap" if params.kind == "nmos" else "ntap")}
 
 
 def ports(params):

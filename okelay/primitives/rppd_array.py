@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..layout.grid import Cell, LayoutError, placement_grid
+from ..rules.needs import Needs
 from ..tech import pcells
 from ..tech.rules import GRID, rule
 from . import checks
@@ -46,6 +47,11 @@ class ResistorArrayParams:
 
 SMALL = ResistorArrayParams()
 LARGE = ResistorArrayParams(units=4)
+
+
+def needs(name, params):
+    """What the layout rule check asks of the array."""
+    return {name: Needs(params.required_dummies(), "ptap")}
 
 
 def ports(params):

@@ -1,0 +1,183 @@
+"""NBL-isolated guard ring"""
+
+from dataclasses import dataclass
+
+from ..layout.grid import Cell, LayoutError
+from ..rules.needs import Needs
+from ..tech import pcells
+from ..tech.layers import gds_layer
+from ..tech.rules import rule
+from . import checks
+from .mos import gate_strap, strips
+from .rings import ptap_ring
+
+PORTS = ["D", "G", "S", "VSS", "VDD"]
+
+# The ring cells hold one nmos at the centre, whose body is the tub, so that
+# LVS has a device to compare
+PROBE = {"w": "2u", "l": "0.13u", "ng": 1}
+
+WELL_SPACE = 390     # ptap Activ to NWell, nmosi.c
+WELL_OVER = 240      # NWell beyond the ntap Activ, as the ntap1 PCell draws it
+METAL_INSET = 80     # ntap1 Metal1 inside its Activ
+PIN = 1000
+GATE_PAD = 70
+
+
+@dataclass(frozen=True)
+class GuardRingParams:
+    """Inner box and ring widths in nm.
+
+    The ptap ring surrounds the inner box, and the ntap ring in its NWell
+    surrounds the ptap ring, all over one nBuLay."""
+
+    width: int = 10000
+    height: int = 6000
+    ptap_width: int = 780
+    ntap_width: int = 1100
+
+    def __post_init__(self):
+        for name in ("width", "height", "ptap_width", "ntap_width"):
+            checks.length(name, getattr(self, name))
+        if self.ptap_width < 2 * rule("Cnt.c") + rule("Cnt.a"):
+            raise LayoutError(f"ptap_width = {self.ptap_width} nm holds no contact (Cnt.a, Cnt.c)")
+        if self.ntap_width < rule("NBL.a"):
+            raise LayoutError(f"ntap_width = {self.ntap_width} nm is under NBL.a ({rule('NBL.a')} nm)")
+        for kind, across, sides in (("ptap1", self.ptap_width, self._ptap_sides()),
+                                    ("ntap1", self.ntap_width, self._ntap_sides())):
+            _corner_contacts(kind, across, sides)
+
+    def _ptap_sides(self):
+        return self.width + 2 * self.ptap_width, self.height
+
+    def _ntap_sides(self):
+        gap = self.ptap_width + WELL_SPACE + WELL_OVER
+        return self.width + 2 * (gap + self.ntap_width), self.height + 2 * gap
+
+    def required_dummies(self):
+        """The ring cells hold no dummy."""
+        return []
+
+    def margin(self):
+        """Width of the ring outside the inner box, in nm."""
+        return self.ptap_width + WELL_SPACE + 2 * WELL_OVER + self.ntap_width
+
+
+def _contact_margin(kind, width, length):
+    """Distance in y from a tap strip's contacts to its lower and upper edges."""
+    drawn = pcells.draw(kind, {"w": pcells.um(width), "l": pcells.um(length)})
+    contacts = drawn.shapes.get(gds_layer("Cont"), [])
+    if not contacts:
+        raise LayoutError(f"the {kind} PCell draws no contact in a {width} by {length} nm strip")
+    return min(min(y0, length - y1) for (_, y0), (_, y1) in contacts)
+
+
+def _corner_contacts(kind, across, sides):
+    """Refuse a ring whose strips put contacts under Cnt.b where they abut.
+
+    The kit's tap PCells centre their contact array in the strip, so the
+    margin at a side strip's ends depends on its length. Those end contacts
+    face the edge contacts of the full-length strips across the abutment."""
+    span, side = sides
+    edge = _contact_margin(kind, span, across)
+    end = _contact_margin(kind, across, side)
+    if edge + end < rule("Cnt.b"):
+        raise LayoutError(
+            f"the {kind} ring's side strips of {side} nm put contacts {edge + end} nm from those of the"
+            f" {span} nm strips, under Cnt.b ({rule('Cnt.b')} nm); change the inner box by a grid step or two")
+
+
+def ntap_ring(cell, inner, width, net):
+    """Draw a closed ring of kit ntap1 strips around an inner box and close it on Metal1."""
+    (x0, y0), (x1, y1) = inner
+    outer = ((x0 - width, y0 - width), (x1 + width, y1 + width))
+    (ox0, oy0), (ox1, oy1) = outer
+    span, side, ring = pcells.um(ox1 - ox0), pcells.um(y1 - y0), pcells.um(width)
+    cell.place_at("ntap1", {"w": span, "l": ring}, (ox0, oy0), name="NB")
+    cell.place_at("ntap1", {"w": span, "l": ring}, (ox0, y1), name="NT")
+    cell.place_at("ntap1", {"w": ring, "l": side}, (ox0, y0), name="NL")
+    cell.place_at("ntap1", {"w": ring, "l": side}, (x1, y0), name="NR")
+
+    inset = METAL_INSET
+    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)), net)
+    cell.rect("Metal1", ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)), net)
+    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)), net)
+    cell.rect("Metal1", ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset)), net)
+    return outer
+
+
+def guard_ring(cell, inner, params, ground="VSS", well="VDD"):
+    """Draw a ptap ring around an inner box, an ntap ring in NWell around it, and nBuLay under all.
+
+    Returns the ptap ring's outer box and the NWell's outer box."""
+    (x0, y0), (x1, y1) = inner
+    if (x1 - x0, y1 - y0) != (params.width, params.height):
+        raise LayoutError(f"inner box {inner} is not the {params.width} by {params.height} nm of its parameters")
+    tap = ptap_ring(cell, inner, params.ptap_width)
+
+    # Ring the ptap ring with ntap at nmosi.c from its NWell
+    gap = WELL_SPACE + WELL_OVER
+    (tx0, ty0), (tx1, ty1) = tap
+    taps = ntap_ring(cell, ((tx0 - gap, ty0 - gap), (tx1 + gap, ty1 + gap)), params.ntap_width, well)
+    (nx0, ny0), (nx1, ny1) = taps
+    outer = ((nx0 - WELL_OVER, ny0 - WELL_OVER), (nx1 + WELL_OVER, ny1 + WELL_OVER))
+
+    # Join the strips' NWell into one ring and lay nBuLay under the whole tub
+    (ox0, oy0), (ox1, oy1) = outer
+    inside = ((tx0 - WELL_SPACE, ty0 - WELL_SPACE), (tx1 + WELL_SPACE, ty1 + WELL_SPACE))
+    (ix0, iy0), (ix1, iy1) = inside
+    for box in (((ox0, oy0), (ox1, iy0)), ((ox0, iy1), (ox1, oy1)),
+                ((ox0, iy0), (ix0, iy1)), ((ix1, iy0), (ox1, iy1))):
+        cell.rect("NWell", box, well)
+    cell.rect("nBuLay", outer, well)
+    return tap, outer
+
+
+def well_pin(outer, params, centre, width=PIN):
+    """A pin box on the lower ntap strip's Metal1, centred at x = centre."""
+    bottom = outer[0][1] + WELL_OVER
+    return ((centre - width // 2, bottom + METAL_INSET), (centre + width // 2, bottom + params.ntap_width - METAL_INSET))
+
+
+def needs(name, params):
+    """What the layout rule check asks of the ring cell."""
+    return {name: Needs((), "nbl")}
+
+
+def netlist(name, params):
+    """SPICE subcircuit of the ring cell and its probe nmos."""
+    size = " ".join(f"{key}={value}" for key, value in PROBE.items())
+    return (f"* {name}: generated by okelay.primitives.guard_ring\n"
+            f".subckt {name} {' '.join(PORTS)}\n"
+            f"XM D G S VSS sg13_lv_nmos {size}\n"
+            ".ends\n")
+
+
+SMALL = GuardRingParams()
+LARGE = GuardRingParams(width=60000, height=20000)
+
+
+def layout(name, params):
+    """Draw the ring around its probe nmos, with VSS and VDD labelled on its lower sides."""
+    cell = Cell(name)
+    inner = ((0, 0), (params.width, params.height))
+    drawn = pcells.draw("nmos", PROBE)
+    (px0, py0), (px1, py1) = drawn.bbox
+    x = (params.width - (px1 - px0)) // 2 // 10 * 10 - px0
+    y = (params.height - (py1 - py0) - 610) // 2 // 10 * 10 - py0
+    if x + px0 < 0 or y + py0 < 0:
+        raise LayoutError(f"the probe nmos does not fit in a {params.width} by {params.height} nm ring")
+    cell.place_at("nmos", PROBE, (x, y), name="M")
+    (source, drain), _ = strips(drawn)
+    height = max(box[1][1] for box in drawn.shapes[gds_layer("Activ")])
+    for port, ((a, b), (c, d)) in (("S", source), ("D", drain)):
+        cell.pin(port, "Metal1", ((x + a, y + b), (x + c, y + d)))
+    left, right = gate_strap(cell, x, drawn, y + height, "G")
+    # Widen the lone gate's bar to the Metal1 minimum area (M1.d)
+    cell.pin("G", "Metal1", ((left - GATE_PAD, y + height + 290), (right + GATE_PAD, y + height + 580)))
+    tap, outer = guard_ring(cell, inner, params)
+    (tx0, ty0), (tx1, _) = tap
+    middle = (tx0 + tx1) // 2
+    cell.pin("VSS", "Metal1", ((middle - PIN // 2, ty0 + 90), (middle + PIN // 2, ty0 + params.ptap_width - 90)))
+    cell.pin("VDD", "Metal1", well_pin(outer, params, middle))
+    return cell

@@ -1,0 +1,69 @@
+"""Layout rule check of built cells"""
+
+import argparse
+import os
+import sys
+
+from .. import build
+from .layout import RuleCheckError, check
+
+
+def needs_of(cell):
+    """Return what the generator of a cell says the cell must hold."""
+    if cell not in build.CELLS:
+        raise RuleCheckError(f"no cell named {cell} in okelay.build")
+    module, params = build.CELLS[cell]
+    if not callable(getattr(module, "needs", None)):
+        raise RuleCheckError(f"{module.__name__} has no needs(name, params), so nothing says what {cell} must hold")
+    try:
+        return module.needs(cell, params)
+    except Exception as error:
+        raise RuleCheckError(f"{module.__name__}.needs({cell!r}, ...) failed: {error}") from error
+
+
+def check_cell(folder, cell):
+    needs = needs_of(cell)
+    return check(os.path.join(folder, f"{cell}.gds"), cell, needs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m okelay.rules",
+                                     description="Check the tap rings and dummies of built cells.")
+    parser.add_argument("--gds", required=True, help="folder that holds CELL.gds")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+
+    if not os.path.isdir(args.gds):
+        print(f"rules: no GDS folder {args.gds}", file=sys.stderr)
+        return 2
+
+    # Check every cell, so that one run reports every cell it cannot check
+    ring_faults = missing_dummies = 0
+    unchecked = []
+    for cell in args.cells:
+        try:
+            report = check_cell(args.gds, cell)
+        except RuleCheckError as error:
+            print(f"rules: {cell}: cannot check: {error}", file=sys.stderr)
+            unchecked.append(cell)
+            continue
+        counts = ", ".join(f"{name} {count['mos']} MOS {count['rppd']} rppd"
+                           for name, count in report.devices.items())
+        print(f"rules: {cell}: {counts}, {len(report.rings)} ring faults,"
+              f" {len(report.dummies)} missing dummies", file=sys.stderr)
+        for problem in report.problems:
+            print(problem if problem.startswith(f"{cell}: ") else f"{cell}: {problem}", file=sys.stderr)
+        ring_faults += len(report.rings)
+        missing_dummies += len(report.dummies)
+
+    if unchecked:
+        print(f"rules: {len(unchecked)} of {len(args.cells)} cells could not be checked: {' '.join(unchecked)}",
+              file=sys.stderr)
+        return 2
+    print(f"ring_faults = {ring_faults}")
+    print(f"missing_dummies = {missing_dummies}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

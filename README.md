@@ -45,8 +45,10 @@ The limits files are copies of the locked specification and are never edited her
 | `rppd_array_large` | the same with four units | primitives |
 | `cmim_array_small` | a 2 by 2 group of 6.5 um cap_cmim units inside a ring of dummy units | primitives |
 | `cmim_array_large` | two such groups | primitives |
-| `ring_mixer` | `switch_quad_small` with the IF load below it (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS, the capacitors interleaved over the resistors) | rx_mixer, rx_mixer_ci |
-| `ring_mixer_wide` | the ring mixer with `switch_quad_large` | primitives |
+| `guard_ring_small` | an NBL guard ring (a ptap ring of 0.78 um inside an ntap ring of 1.1 um in NWell, all over nBuLay) around a 10 by 6 um box that holds one probe sg13_lv_nmos of 2 um by 0.13 um | primitives |
+| `guard_ring_large` | the same around a 60 by 20 um box | primitives |
+| `ring_mixer` | `switch_quad_small` inside an NBL guard ring whose NWell is tied to `VDD`, with the IF load below it (one rppd unit and four 9.2 um cap_cmim units from each IF pin to VSS, the capacitors interleaved over the resistors) | rx_mixer, rx_mixer_ci |
+| `ring_mixer_wide` | the ring mixer with `switch_quad_large`, also inside an NBL guard ring | primitives |
 | `diff_pair_small` | an interdigitated sg13_lv_nmos pair of 8 um by 0.35 um per side with dummies, in a ptap ring | primitives |
 | `diff_pair_large` | the same at 16 um per side | primitives |
 | `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
@@ -54,7 +56,7 @@ The limits files are copies of the locked specification and are never edited her
 | `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
 | `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), and the findings of the design review with the tests that cover them (Design review).
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), and the findings of the design review with the tests that cover them (Design review).
 
 ## Using the library from Python
 
@@ -113,9 +115,10 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
+| `layout_rules` | the GDS of every cell of the configuration | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies` | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold both counts at 0. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
 
 ## Tests
 
@@ -129,6 +132,11 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 | `if_short.patch`: a TopMetal1 strap joins the upper `IFN` and `IFP` bars of the IF load | `lvs:ring_mixer` |
 | `contact_spacing.patch`: one Via4 cut of an IF feed moved 200 nm towards its neighbour | `drc:ring_mixer` |
+| `guard_ring_removed.patch`: the switch quad of the ring mixer drawn without its NBL guard ring | `spec:layout_ring_faults` of the block's configurations |
+| `dummy_row_removed.patch`: the left dummy column of the switch quad left out | `spec:layout_missing_dummies` of the primitives |
+| `cap_dummy_removed.patch`: one corner dummy of the plain capacitor array left out | `spec:layout_missing_dummies` of the primitives |
+
+The ring mixer's interleaved IF capacitor array lists no dummy (a 2 by 4 checkerboard gives `IFP` and `IFN` equal edges), so the fault that removes one of its listed dummies has nothing to remove there. The plain array `cmim_array_small`, which lists its ring of dummies, carries that fault instead.
 
 The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries come with the block's benches, and the output PMOS patch must first be drawn again on the mirrored drivers.
 
