@@ -118,10 +118,11 @@ def test_primitive_passes(built, name):
 def test_devices_are_found(built):
     counts = {name: check(built[name], name, needs_for(name)).devices[name] for name in PRIMITIVES}
     print(f"devices {counts}")
-    assert counts["switch_quad_small"] == {"mos": 18, "rppd": 0}
-    assert counts["rppd_array_small"] == {"mos": 0, "rppd": 4}
-    assert counts["diff_pair_small"] == counts["diff_pair_pmos"] == {"mos": 10, "rppd": 0}
-    assert counts["cmim_array_small"] == {"mos": 0, "rppd": 0}
+    # 18 units of 2 fingers, 2 units and 2 dummies, 10 units of 2 fingers, 4 columns of 4
+    assert counts["switch_quad_small"] == {"mos": 18, "rppd": 0, "gates": 36, "mim": 0}
+    assert counts["rppd_array_small"] == {"mos": 0, "rppd": 4, "gates": 0, "mim": 0}
+    assert counts["diff_pair_small"] == counts["diff_pair_pmos"] == {"mos": 10, "rppd": 0, "gates": 20, "mim": 0}
+    assert counts["cmim_array_small"] == {"mos": 0, "rppd": 0, "gates": 0, "mim": 16}
 
 
 @pytest.mark.parametrize("name, ring", [
@@ -281,7 +282,7 @@ def check_isolated(tmp_path, **options):
 
 def test_isolated_ring_passes(tmp_path):
     report = check_isolated(tmp_path)
-    assert report.devices["isolated"] == {"mos": 1, "rppd": 0}
+    assert report.devices["isolated"] == {"mos": 1, "rppd": 0, "gates": 2, "mim": 0}
     assert report.passed
 
 
@@ -460,3 +461,48 @@ def test_command_as_a_module(tmp_path):
     print(f"exit {result.returncode}, stderr {result.stderr.strip()}")
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+# Devices of the GDS against an extracted netlist
+
+def extracted(path, nmos=0, rppd=0, cmim=0, extra=""):
+    lines = ["* switch_quad_small, extracted by Magic", ".subckt switch_quad_small A B VSS"]
+    lines += [f"X{n} A B A VSS sg13_lv_nmos w=2.5u l=0.13u" for n in range(nmos)]
+    lines += [f"X{nmos + n} A B VSS rppd w=1u l=7.5u" for n in range(rppd)]
+    lines += [f"X{nmos + rppd + n} A VSS cap_cmim w=6.5u l=6.5u" for n in range(cmim)]
+    lines += [extra, "C1 A VSS 1f", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("gates, unmatched", [(36, 0), (35, 1), (37, 1)])
+def test_command_compares_devices_with_the_netlist(built, tmp_path, capsys, quad_needs, gates, unmatched):
+    # the small quad holds 18 units of 2 fingers, and Magic extracts each finger
+    folder = built["switch_quad_small"].parent
+    netlist = extracted(tmp_path / "quad.spice", nmos=gates)
+    code, out, err = run(capsys, "--gds", str(folder), "--netlist", netlist, "--netlist-cell", "switch_quad_small",
+                         "switch_quad_small")
+    assert code == 0
+    assert out == f"ring_faults = 0\nmissing_dummies = 0\nunmatched_devices = {unmatched}\n"
+    assert f"36 gates in the GDS, {gates} in" in err
+
+
+def test_command_counts_every_kind(built, tmp_path, capsys, quad_needs):
+    folder = built["switch_quad_small"].parent
+    netlist = extracted(tmp_path / "quad.spice", nmos=36, rppd=2, cmim=1)
+    code, out, _ = run(capsys, "--gds", str(folder), "--netlist", netlist, "--netlist-cell", "switch_quad_small",
+                       "switch_quad_small")
+    assert code == 0
+    assert out.endswith("unmatched_devices = 3\n")
+
+
+@pytest.mark.parametrize("problem", ["missing", "no devices", "no cell", "other cell"])
+def test_command_refuses_a_bad_netlist(built, tmp_path, capsys, quad_needs, problem):
+    folder = built["switch_quad_small"].parent
+    netlist = str(tmp_path / "absent.spice") if problem == "missing" else extracted(tmp_path / "quad.spice")
+    argv = ["--gds", str(folder), "--netlist", netlist]
+    if problem != "no cell":
+        argv += ["--netlist-cell", "switch_quad_large" if problem == "other cell" else "switch_quad_small"]
+    code, out, _ = run(capsys, *argv, "switch_quad_small")
+    assert code == 2
+    assert out == ""

@@ -122,3 +122,17 @@ def test_microns_refuses_malformed_number(value):
     with pytest.raises(PCellError, match="cannot read the length"):
         pcells.microns(value)
     print(f"refused {value!r}")
+
+
+def test_library_loads_in_parallel_processes():
+    # the kit's loader writes fixed-name files in the temporary folder
+    import subprocess
+    import sys
+
+    code = "from okelay.tech import pcells; pcells.library(); print('loaded')"
+    runs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for _ in range(4)]
+    results = [run.communicate(timeout=300) + (run.returncode,) for run in runs]
+    for out, err, status in results:
+        print(f"exit {status}: {out.strip()} {err.strip()[-200:]}")
+    assert all(status == 0 and out.strip() == "loaded" for out, _, status in results)

@@ -143,9 +143,11 @@ class _Devices:
         self.mos = activ.interacting(self.gates)
         self.resistors = poly_res
         self.all = _merged(self.mos + self.resistors)
+        self.capacitors = flat["MIM"]
 
     def counts(self):
-        return {"mos": self.mos.count(), "rppd": self.resistors.count()}
+        return {"mos": self.mos.count(), "rppd": self.resistors.count(),
+                "gates": self.gates.count(), "mim": self.capacitors.count()}
 
 
 class _RingCheck:

@@ -41,8 +41,19 @@ def library():
             sys.path.append(path)
     os.environ.setdefault("KLAYOUT_PATH", klayout_dir)
 
-    # Load the kit's PCell code, which registers the library on import
-    import sg13g2_pycell_lib  # noqa: F401
+    # Load the kit's PCell code, which registers the library on import. It
+    # writes and deletes fixed-name files in the temporary folder, so two
+    # processes that load it at once break each other: give it a folder of its own.
+    import shutil
+    import tempfile
+
+    shared, private = tempfile.tempdir, tempfile.mkdtemp(prefix="okelay_pcells_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:
