@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from .blocks import lo_limiter, ring_mixer
+from .blocks import lo_limiter, ring_mixer, rx_mixer
 from .layout import gds
 from .primitives import cascode_mirror, cmim_array, diff_pair, guard_ring, rppd_array, switch_quad
 
@@ -25,6 +25,7 @@ CELLS = {
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
     "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),
     "lo_limiter_tail": (cascode_mirror, lo_limiter.DEFAULT.tail()),
+    "rx_mixer": (rx_mixer, rx_mixer.DEFAULT),
 }
 
 

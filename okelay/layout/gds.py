@@ -40,10 +40,15 @@ def _write_cell(layout, cell, done, top=True):
         for purpose in ("pin", "text"):
             target.shapes(_layer(layout, metal, purpose)).insert(db.Text(name, centre))
 
+    # Name nets with text alone, in the top cell only
+    for name, metal, ((x0, y0), (x1, y1)) in cell.texts if top else []:
+        centre = db.Trans((x0 + x1) // 2, (y0 + y1) // 2)
+        target.shapes(_layer(layout, metal, "text")).insert(db.Text(name, centre))
+
     # Place subcells
-    for sub, (x, y) in cell.subcells:
+    for (sub, (x, y)), mirror in zip(cell.subcells, cell.mirrored):
         child = _write_cell(layout, sub, done, top=False)
-        target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+        target.insert(db.CellInstArray(child.cell_index(), db.Trans(0, mirror, x, y)))
     return target
 
 

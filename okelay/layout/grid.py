@@ -46,7 +46,9 @@ class Cell:
         self.instances = []
         self.instance_names = []
         self.subcells = []
+        self.mirrored = []
         self.labels = []
+        self.texts = []
         self._count = 0
 
     def _name(self, prefix):
@@ -73,9 +75,10 @@ class Cell:
         grid = placement_grid("at", GRID, GRID)
         return self.place(cellname, params, grid, [x // GRID, y // GRID], name=name)
 
-    def add_cell(self, cell, xy):
-        """Place another generated cell."""
+    def add_cell(self, cell, xy, mirror=False):
+        """Place another generated cell, mirrored about its x axis (y to -y) when asked."""
         self.subcells.append((cell, tuple(xy)))
+        self.mirrored.append(bool(mirror))
 
     # Shapes
 
@@ -150,6 +153,11 @@ class Cell:
         self.labels.append((name, metal, box))
         return shape
 
+    def label(self, name, metal, box):
+        """Name a net with text on its metal, without making it a port."""
+        self.rect(metal, box, name)
+        self.texts.append((name, metal, box))
+
     # Queries
 
     def bbox(self):
@@ -160,8 +168,10 @@ class Cell:
         for _, _, (x, y), drawn in self.instances:
             (a, b), (c, d) = drawn.bbox
             boxes.append(np.array([[a + x, b + y], [c + x, d + y]]))
-        for cell, (x, y) in self.subcells:
+        for (cell, (x, y)), mirror in zip(self.subcells, self.mirrored):
             (a, b), (c, d) = cell.bbox()
+            if mirror:
+                b, d = -d, -b
             boxes.append(np.array([[a + x, b + y], [c + x, d + y]]))
         if not boxes:
             raise LayoutError(f"cell {self.name} is empty")

@@ -76,6 +76,8 @@ def _cell_shapes(cell, layer, offset=(0, 0), prefix=""):
     for cellname, _, (x, y), drawn in cell.instances:
         for box in drawn.shapes.get(number, []):
             found.append((moved(box, (offset[0] + x, offset[1] + y)), None))
+    if any(cell.mirrored):
+        raise LayoutError(f"{cell.name} holds a mirrored cell, which the router does not follow")
     for sub, (x, y) in cell.subcells:
         found += _cell_shapes(sub, layer, (offset[0] + x, offset[1] + y), f"{prefix}{sub.name}/")
     return found

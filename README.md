@@ -54,9 +54,10 @@ The limits files are copies of the locked specification and are never edited her
 | `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
 | `cascode_mirror_large` | the same at twice the width and current | primitives |
 | `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
+| `rx_mixer` | the block: `ring_mixer` mirrored onto `lo_limiter`, its LO trunks facing the limiter's drive risers, with `VDD` and `VSS` joined over Metal5 and TopMetal1 | rx_mixer, rx_mixer_ci |
 | `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), and the findings of the design review with the tests that cover them (Design review).
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
 
 ## Using the library from Python
 
@@ -115,10 +116,10 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
-| `layout_rules` | the GDS of every cell of the configuration | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies` | `okelay.rules` |
+| `layout_rules` | the GDS of every cell of the configuration, and the extracted netlist of one | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies`, `unmatched_devices` (gates, rppd bodies and MIM plates in the GDS against the kit devices of the extracted netlist) | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold both counts at 0. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
 
 ## Tests
 
