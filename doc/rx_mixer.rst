@@ -55,3 +55,13 @@ Not built yet
 The block's benches (``conversion``, ``isolation`` and ``limiter`` on the
 extracted block) and the decoupling on ``VDD`` are not built yet, and every
 row that reads them stands in ``signoff/pending``.
+
+One trial of the conversion bench was timed first, as the bench design
+depends on it. The extracted block (318 MOS, 4,610 resistors and 1,568
+capacitors in Magic's netlist) with a 1 GHz LO sine of 100 mV peak
+differential, two RF tones at 1.01 and 1.01333 GHz through 20 pF, and a
+transient to 340 ns with a 5 ps step limit, at tt on one thread, had not
+finished when signoff stopped it after 30 minutes (``signoff sim`` of a
+scratch configuration on commit 064f599). Six such runs in the short form do
+not fit the 60 minutes of CI on two cores, so the conversion bench needs
+fewer extracted devices or shorter records before it is written.
