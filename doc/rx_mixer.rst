@@ -39,7 +39,10 @@ edge, and the quad's axis lies on the drivers' axis. Each drive riser of the
 limiter continues on Metal5 straight up to its trunk (``LOP_D`` to the outer
 one, ``LON_D`` to the inner one) and on over the other trunk, so that the two
 risers are mirror images about that axis over the same height. The mixer's
-ptap and ntap rings are taken up to Metal5 on their right sides. ``VDD`` runs
+ptap and ntap rings are taken up to Metal5 on their right sides, at the
+places that the quad's parameters give (``switch_quad.ring_sides``), so that
+the top cell does not depend on what the quad happens to draw there; a test
+compares those places with the drawn ring sides. ``VDD`` runs
 on Metal5 to the limiter's VDD riser at its top edge. ``VSS`` crosses over it
 on TopMetal1 to the limiter's VSS spine, which is carried up on Metal5.
 

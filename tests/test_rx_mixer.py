@@ -73,3 +73,25 @@ def test_written_gds_mirrors_the_mixer(block, tmp_path):
     box = top.bbox()
     print(f"GDS box {box}, cell box {block.bbox()}")
     assert (box.left, box.bottom, box.right, box.top) == (x0, y0, x1, y1)
+
+
+def test_ring_sides_from_parameters_are_the_drawn_ones(block):
+    """The supply stacks stand where the quad's parameters put its ring sides; those must be the drawn ones."""
+    (mixer, _) = block.subcells[1]
+    quad, _ = mixer.subcells[0]
+    sides = rx_mixer.ring_mixer.switch_quad.ring_sides(rx_mixer.DEFAULT.mixer.quad)
+    for net, box in sides.items():
+        drawn = [tuple(map(tuple, shape.xy.tolist())) for shape in quad.design.rects.values()
+                 if shape.netname == net and shape.layer[0] == "Metal1"]
+        tall = [b for b in drawn if b[1][1] - b[0][1] > b[1][0] - b[0][0]]
+        rightmost = max(tall, key=lambda b: b[1][0])
+        print(f"{net}: from parameters {box}, drawn {rightmost}")
+        assert box == rightmost
+
+
+def test_ring_sides_refused_for_a_plain_quad():
+    from okelay.layout.grid import LayoutError
+    from okelay.primitives import switch_quad
+
+    with pytest.raises(LayoutError, match="only an isolated quad"):
+        switch_quad.ring_sides(switch_quad.SMALL)

@@ -106,13 +106,12 @@ def layout(name, params):
         cell.via("Via4", ((x0, t0), (x1, t1)), net)
         cell.label(net, "Metal5", ((x0, limiter_top), (x1, limiter_top + LO_GAP)))
 
-    # Take the mixer's rings up to Metal5 on their right sides
-    def right_side(net):
-        sides = [box for box in _shapes(mixer.subcells[0][0], net, "Metal1")
-                 if box[1][1] - box[0][1] > box[1][0] - box[0][0]]
-        return max(sides, key=lambda box: box[1][0])
-
-    ptap, ntap = right_side("VSS"), right_side("VDD")
+    # Take the quad's rings up to Metal5 on their right sides, where its parameters put them
+    _, quad_at = mixer.subcells[0]
+    if quad_at != (0, 0):
+        raise LayoutError(f"the mixer's quad stands at {quad_at}, not at the mixer's origin")
+    sides = ring_mixer.switch_quad.ring_sides(params.mixer.quad)
+    ptap, ntap = sides["VSS"], sides["VDD"]
     (_, _), (mixer_right, _) = place(mixer.bbox())
     straps = {}
     for net, ((x0, y0), (x1, y1)), level in (("VSS", ptap, 0), ("VDD", ntap, 1)):

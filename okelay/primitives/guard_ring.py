@@ -9,7 +9,7 @@ from ..tech.layers import gds_layer
 from ..tech.rules import rule
 from . import checks
 from .mos import gate_strap, strips
-from .rings import ptap_ring
+from .rings import PTAP_INSET, ptap_ring, ring_metal
 
 PORTS = ["D", "G", "S", "VSS", "VDD"]
 
@@ -98,12 +98,28 @@ def ntap_ring(cell, inner, width, net):
     cell.place_at("ntap1", {"w": ring, "l": side}, (ox0, y0), name="NL")
     cell.place_at("ntap1", {"w": ring, "l": side}, (x1, y0), name="NR")
 
-    inset = METAL_INSET
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)), net)
-    cell.rect("Metal1", ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)), net)
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)), net)
-    cell.rect("Metal1", ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset)), net)
+    for box in ring_metal(outer, width, METAL_INSET):
+        cell.rect("Metal1", box, net)
     return outer
+
+
+def ring_boxes(inner, params):
+    """Outer boxes of the ptap ring, the ntap ring and the NWell that guard_ring draws around inner."""
+    tap = _grown(inner, params.ptap_width)
+    taps = _grown(tap, WELL_SPACE + WELL_OVER + params.ntap_width)
+    return tap, taps, _grown(taps, WELL_OVER)
+
+
+def right_sides(inner, params):
+    """Metal1 of the right sides of the ptap ring (VSS) and the ntap ring (VDD) around inner."""
+    tap, taps, _ = ring_boxes(inner, params)
+    return {"VSS": ring_metal(tap, params.ptap_width, PTAP_INSET)[3],
+            "VDD": ring_metal(taps, params.ntap_width, METAL_INSET)[3]}
+
+
+def _grown(box, by):
+    (x0, y0), (x1, y1) = box
+    return (x0 - by, y0 - by), (x1 + by, y1 + by)
 
 
 def guard_ring(cell, inner, params, ground="VSS", well="VDD"):
@@ -113,17 +129,15 @@ def guard_ring(cell, inner, params, ground="VSS", well="VDD"):
     (x0, y0), (x1, y1) = inner
     if (x1 - x0, y1 - y0) != (params.width, params.height):
         raise LayoutError(f"inner box {inner} is not the {params.width} by {params.height} nm of its parameters")
-    tap = ptap_ring(cell, inner, params.ptap_width)
+    tap, taps, outer = ring_boxes(inner, params)
+    ptap_ring(cell, inner, params.ptap_width)
 
     # Ring the ptap ring with ntap at nmosi.c from its NWell
-    gap = WELL_SPACE + WELL_OVER
-    (tx0, ty0), (tx1, ty1) = tap
-    taps = ntap_ring(cell, ((tx0 - gap, ty0 - gap), (tx1 + gap, ty1 + gap)), params.ntap_width, well)
-    (nx0, ny0), (nx1, ny1) = taps
-    outer = ((nx0 - WELL_OVER, ny0 - WELL_OVER), (nx1 + WELL_OVER, ny1 + WELL_OVER))
+    ntap_ring(cell, _grown(tap, WELL_SPACE + WELL_OVER), params.ntap_width, well)
 
     # Join the strips' NWell into one ring and lay nBuLay under the whole tub
     (ox0, oy0), (ox1, oy1) = outer
+    (tx0, ty0), (tx1, ty1) = tap
     inside = ((tx0 - WELL_SPACE, ty0 - WELL_SPACE), (tx1 + WELL_SPACE, ty1 + WELL_SPACE))
     (ix0, iy0), (ix1, iy1) = inside
     for box in (((ox0, oy0), (ox1, iy0)), ((ox0, iy1), (ox1, oy1)),

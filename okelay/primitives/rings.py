@@ -2,6 +2,8 @@
 
 from ..tech import pcells
 
+PTAP_INSET = 90      # ptap1 Metal1 inside its Activ, as the ring draws it
+
 
 def ptap_ring(cell, inner, width=780):
     """Draw a closed ptap ring of kit ptap1 strips around an inner box."""
@@ -17,9 +19,15 @@ def ptap_ring(cell, inner, width=780):
     cell.place_at("ptap1", {"w": ring, "l": side}, (x1, y0), name="TR")
 
     # Close the ring on Metal1 over the corners
-    inset = 90
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)), "VSS")
-    cell.rect("Metal1", ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)), "VSS")
-    cell.rect("Metal1", ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)), "VSS")
-    cell.rect("Metal1", ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset)), "VSS")
+    for box in ring_metal(outer, width, PTAP_INSET):
+        cell.rect("Metal1", box, "VSS")
     return outer
+
+
+def ring_metal(outer, width, inset):
+    """The Metal1 strips that close a tap ring of this outer box and width: bottom, top, left, right."""
+    (ox0, oy0), (ox1, oy1) = outer
+    return [((ox0 + inset, oy0 + inset), (ox1 - inset, oy0 + width - inset)),
+            ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)),
+            ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)),
+            ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset))]

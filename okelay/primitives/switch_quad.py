@@ -7,7 +7,7 @@ from ..layout.grid import Cell, LayoutError, row_grid
 from ..rules.needs import Needs
 from ..tech import pcells
 from . import checks
-from .guard_ring import GuardRingParams, guard_ring, well_pin
+from .guard_ring import GuardRingParams, guard_ring, right_sides as guard_ring_sides, well_pin
 from .mos import gate_strap, strips as unit_strips
 from .rings import ptap_ring
 from ..tech.rules import GRID, rule
@@ -213,6 +213,13 @@ def ring_inner(params):
     origins = columns(params)
     return ((origins[0] - RING_CLEARANCE, -180 - RING_CLEARANCE),
             (origins[-1] + unit_width + RING_CLEARANCE, params.finger_width + 610 + RING_CLEARANCE))
+
+
+def ring_sides(params):
+    """Metal1 of the right sides of an isolated quad's ptap (VSS) and ntap (VDD) rings, from its parameters."""
+    if not params.isolated:
+        raise LayoutError("only an isolated quad has an ntap ring")
+    return guard_ring_sides(ring_inner(params), params.guard())
 
 
 def axis(params):
