@@ -145,16 +145,16 @@ The half-width and output PMOS patches were applied to copies of the project for
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit d1d9949, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit 850eac4, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 56 s |
-| DRC, kit deck, twelve primitive cells; `ring_mixer` and `lo_limiter` | 25 s and 36 s |
-| LVS | 25 s and 4 s |
-| Extraction with resistance | 29 s and 21 s |
-| Primitive benches at seven corners; balance, drive load, limiter and LO-absent benches with their samples | 50 s and 2,059 s |
-| Planted faults (Ron spread, moved IF feed) | 22 s and 16 s |
-| `.ci/run` whole | 2,250 s (37.5 min) |
+| Unit tests | 75 s |
+| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 23 s and 33 s |
+| LVS | 24 s and 15 s |
+| Extraction with resistance | 28 s and 26 s |
+| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, limiter and LO-absent benches with their samples | 53 s and 1,742 s |
+| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 54 s and 86 s |
+| `.ci/run` whole | 2,055 s (34.3 min) |
 
 Nearly all of it is the 26 simulations of the extracted limiter driving the extracted ring mixer, 13 of the limiter bench (about 3.5 minutes each on one core) and 13 of the LO-absent bench (about 2 minutes each), two at a time. The block's conversion and isolation benches are not built yet and will add to it.
