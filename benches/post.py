@@ -10,7 +10,8 @@ from pathlib import Path
 # copies of the project where an installed okelay would be another tree's.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-MEASUREMENTS = ("ron", "ratio", "mixer_core", "duty", "limiter_core", "balance", "lo_absent", "drive_load")
+MEASUREMENTS = ("ron", "ratio", "mixer_core", "duty", "limiter_core", "balance", "lo_absent", "drive_load",
+                "conversion", "isolation", "limiter")
 
 
 def main(argv) -> int:

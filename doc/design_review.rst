@@ -138,12 +138,18 @@ Findings
        averages over a wide flat band and prints its own statistical error,
        the long transient-noise agreement test runs in the full form, and
        the stretch rows run at tt only in the short form.
-     - The CI time of the switch-quad step, recorded with the run that made
-       it in the okelay README, section CI. The timing of one extracted
-       conversion run (step 4).
-     - Partly done. The build split and the recorded CI time are in place.
-       The conversion run timing is pending as
-       ``okelay:conversion_timing``.
+     - The CI time recorded with the run that made it in the okelay README,
+       section CI. The timing of the extracted block in the Receiver block
+       guide, section Simulation time: 258 s for 20 ns on Magic's netlist
+       with resistance, 46.3 s without it, one conversion level of 340 ns in
+       13.5 minutes on the latter.
+     - Partly done. The build split, the recorded CI time and the timing are
+       in place. The timing shows that the short form's conversion and
+       isolation rows need about 680 core-minutes on the extracted block
+       against 120 in CI's hour, so those benches stand in the full form
+       only, and their rows stay open under
+       ``rx_mixer_ci:spec:conversion_gain``, ``iip3`` and
+       ``lo_if_isolation``.
    * - 6
      - Datasheet input
      - medium
@@ -235,7 +241,13 @@ arithmetic of the case itself.
        capacitors. Isolation is measured only after the differential DC
        voltage between RFP and RFN has settled, or is taken from its solved
        steady value. The run fails while that voltage still drifts.
-     - Not built yet. Pending as ``okelay:isolation_settling``.
+     - Built in the ``isolation`` bench: 20 pF per side, stated in the deck,
+       a window from 90 ns after a time constant of 7.74 ns printed by the
+       sizing module, and an absolute drift bound of 7.9 uV
+       (``tests/test_isolation.py``, with drifts of 7.85 and 7.95 uV, and a
+       window starting just before ten time constants, which fails). In ten
+       samples on the capacitance-only netlist the drift was at most 8.3 nV.
+       The bench runs in the full form only (finding 5).
    * - 2
      - Sign-off may use a netlist with half the parasitics
      - The rule that the project's netlist must hold at least half of
@@ -370,6 +382,33 @@ keeps the numbering of the project's review record.
      - The ``lo_absent`` rows, as for finding 11. A mid-rail record gives
        about 50 % in ``tests/test_lo_absent.py``.
      - As for finding 11.
+   * - 16
+     - Both netlists double CI's simulation
+     - high
+     - 80 to 95 core-minutes of short-form simulation per netlist become 160
+       to 190 with two netlists, at least 80 minutes on 2 cores before
+       faults, installs and DRC.
+     - CI simulates the rows on Magic's netlist and checks the project's
+       netlist with the coupling, balance and net-by-net figures;
+       ``make signoff-full`` runs every row on both.
+     - The CI time with its run in the okelay README, section CI. The
+       project's own netlist does not exist yet.
+     - Open under ``okelay:own_extraction`` and ``okelay:both_extractions``.
+       Magic's netlist alone already exceeds CI's hour for the conversion and
+       isolation rows (finding 5).
+   * - 17
+     - A relative settling bound fails well-balanced runs
+     - medium
+     - The differential DC between ``RFP`` and ``RFN`` is about 0.19 times
+       the IF leakage, so a 1 % relative bound falls below ngspice's vntol
+       in the best-balanced runs, which would fail surest.
+     - An absolute bound: at most 7.9 uV of drift over the window, after at
+       least ten time constants of the RF coupling.
+     - ``tests/test_isolation.py`` (drifts of 7.85 uV, which pass, and
+       7.95 uV, which fail, rising and falling; a settling exponential;
+       a window before ten time constants); the time constant against a
+       hand figure in ``tests/test_ring_mixer_sizing.py``.
+     - Built; the isolation row stays open as for finding 5.
    * - 18
      - Interleaved array against the dummy rule
      - medium

@@ -166,9 +166,15 @@ Duty cycle after extraction
 The bench ``limiter_core`` drives the gates of the extracted ``ring_mixer``
 from the extracted limiter. The duty cycle is the high time at vdd/2 of each
 drive net, averaged over six LO periods from 20 ns, and the supply current is
-averaged over the same window. Own rows in ``signoff/rx_mixer_ci.toml`` hold
+averaged over the same window. Own rows in ``signoff/rx_mixer_ci.toml`` held
 both phases within 47 % to 53 % at tt, ss_hot and ff_cold and in 10 samples,
-and the supply current under 3 mA.
+and the supply current under 3 mA, until the block was drawn. The locked rows
+``lo_duty_cycle``, ``lo_duty_cycle_mismatch`` and ``lo_drive_current`` now
+hold the same limits at the same corners and samples on the whole extracted
+block, through its bench ``limiter`` (Receiver block, section Benches), so the
+own rows and their 13 runs were dropped from CI. ``limiter_core`` stays in
+``signoff/rx_mixer.toml`` for ``make stage-mc`` and for probing. The table
+below is its last run in CI.
 
 .. list-table:: Extracted limiter and extracted ``ring_mixer``, the clean-clone CI run of commit d1d9949 (``signoff run signoff/rx_mixer_ci.toml``), 2026-12-23
    :header-rows: 1

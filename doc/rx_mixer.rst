@@ -52,19 +52,143 @@ signoff/rx_mixer_ci.toml``). The limiter alone takes 20,369 um2, so the row is
 not met and stands in ``signoff/pending`` with that figure. The cell passes
 DRC in the kit's decks and LVS with sizes, and is extracted with resistance.
 
-Not built yet
--------------
+Benches
+-------
 
-The block's benches (``conversion``, ``isolation`` and ``limiter`` on the
-extracted block) and the decoupling on ``VDD`` are not built yet, and every
-row that reads them stands in ``signoff/pending``.
+Three benches in ``benches/`` instantiate the extracted block and print the
+figures that the locked rows read. Every one drives ``LOP`` and ``LON`` with a
+1 GHz sine of 100 mV peak differential through 10 pF, feeds the RF pins from
+50 ohm per side through 20 pF, loads each IF pin with 100 fF, and starts from
+the operating point. The post scripts are ``okelay.measure.conversion``,
+``okelay.measure.isolation`` and ``okelay.measure.limiter``, each tested on
+synthetic records with hand figures.
 
-One trial of the conversion bench was timed first, as the bench design
-depends on it. The extracted block (318 MOS, 4,610 resistors and 1,568
-capacitors in Magic's netlist) with a 1 GHz LO sine of 100 mV peak
-differential, two RF tones at 1.01 and 1.01333 GHz through 20 pF, and a
-transient to 340 ns with a 5 ps step limit, at tt on one thread, had not
-finished when signoff stopped it after 30 minutes (``signoff sim`` of a
-scratch configuration on commit 064f599). Six such runs in the short form do
-not fit the 60 minutes of CI on two cores, so the conversion bench needs
-fewer extracted devices or shorter records before it is written.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figures
+   * - ``limiter``
+     - LO alone, to 26 ns, recorded from 19.5 ns, steps of at most 10 ps
+       (the settings of ``limiter_core``, checked there against 5 ps and
+       against ``reltol`` 1e-5 with 2 ps)
+     - ``duty_pct`` of ``LOP_D`` and of ``LON_D`` at vdd/2 over the six LO
+       periods from 20 ns, probed at the top cell's labels, and ``idd_ma``
+       over the same periods
+   * - ``conversion``
+     - two tones at 1.01 and 1.013333 GHz, EMF of 37.2 mV and 117.6 mV per
+       tone (10 dB apart), each to 340 ns in its own transient of the same
+       deck, recorded from 39 ns, ``reltol`` 1e-5, steps of at most 5 ps
+     - ``gain_db`` at the lower level against the RF pins, ``iip3_dbm`` from
+       each level at 1:3, ``im3_slope``, with the larger of the two IM3
+       products. The 300 ns window from 40 ns holds 300 LO periods and puts the
+       IF products at 10 and 13.33 MHz and IM3 at 6.67 and 16.67 MHz, off
+       every second-order bin (``okelay.measure.conversion.plan``, tested)
+   * - ``isolation``
+     - LO alone, to 110 ns, recorded from 89 ns, ``reltol`` 1e-5, steps of at
+       most 5 ps
+     - ``lo_if_db``, the differential LO at the limiter's input pins over the
+       differential IF at 1 GHz, over the 20 LO periods from 90 ns
+
+The RF coupling's time constant is 7.74 ns at tt (``python3 -m
+okelay.blocks.ring_mixer_sizing``: 20 pF into 50 ohm plus 337 ohm per side of
+commutated load, 2 C f + 1 / (2 RL) of the load at the LO), so the isolation
+window starts after 11.6 of them, and ``okelay.measure.isolation`` refuses a
+window that starts before ten. It also refuses a run in which the differential
+DC between ``RFP`` and ``RFN``, averaged over each LO period, moves by more
+than 7.9 uV over the window. That bound is absolute, as the review asked
+(second review, case 1; finding 17), and its test has drifts of 7.85 uV, which
+pass, and 7.95 uV, which fail, rising and falling.
+
+Only ``limiter`` runs in the short form of CI. ``conversion`` and
+``isolation`` stand in ``signoff/rx_mixer.toml``, the full form, because they
+do not fit CI's hour (next section), and their rows stand in
+``signoff/pending`` with the figures below.
+
+Simulation time
+---------------
+
+Each figure below is one ngspice run on one thread, from the operating point,
+of the deck named, on netlists of the block extracted by signoff from a
+working copy of commit 850eac4 at tt. The runs of 20 ns are the conversion
+deck cut short at 20 ns with the two tones on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Elements
+     - 20 ns, 5 ps steps
+   * - schematic
+     - 198 instances
+     - 18.5 s
+   * - Magic, capacitance only (``parasitics = "c"``)
+     - 318 MOS, 62 resistors, 591 capacitors
+     - 42.8 s; 46.3 s at ``reltol`` 1e-5; 36.7 s with KLU; 32.2 s with 10 ps
+       steps
+   * - Magic with resistance (``parasitics = "rc"``, the project's netlist)
+     - 318 MOS, 4,610 resistors, 1,568 capacitors
+     - 258 s
+   * - the same with the 3,301 resistors of ``VSS`` merged into one node
+     - 1,309 resistors
+     - 80.3 s
+
+Two thirds of the time on the netlist with resistance goes to the ``VSS``
+network, which Magic splits at every tap contact and device terminal. The
+capacitance-only netlist is not a stand-in for it: at tt the ``limiter`` bench
+gave 50.05 % and 49.66 % of duty and 2.11 mA on it against 49.43 %, 49.18 %
+and 1.91 mA with resistance, a tenth of the current apart.
+
+From the 20 ns pieces, one level of ``conversion`` (340 ns) takes about 73
+minutes on the netlist with resistance and 13 minutes without it (measured
+without it: 13.5 and 14.0 minutes for the two levels), and one ``isolation``
+run (110 ns) about 24 minutes with resistance and 4 minutes without. The short form judges conversion at
+three corners with two levels each and isolation in ten samples, 6 x 73 plus
+10 x 24 minutes, about 680 core-minutes, against the 120 core-minutes of CI's
+hour on two cores, before the faults that must be caught by those rows. Even
+the capacitance-only netlist needs about 125 core-minutes for those two rows.
+On the capacitance-only netlist, where the 318 extracted MOS set the pace, a
+nanosecond takes about 2.3 s. The short form of
+those rows therefore needs either a block that simulates several times
+faster (a leaner ``VSS`` network and fewer extracted devices in the limiter)
+or a narrower locked short form, which only the specification's owners can
+decide; until then the rows stay open.
+
+Figures so far
+--------------
+
+.. list-table:: ``signoff sim`` of a working copy of commit 850eac4, 2026-12-23
+   :header-rows: 1
+
+   * - Bench, netlist
+     - Run
+     - Figures
+   * - ``limiter``, with resistance
+     - tt
+     - 49.43 % and 49.18 %, 1.91 mA
+   * -
+     - ss_hot
+     - no toggling (``LOP_D`` never crosses vdd/2), so no value
+   * -
+     - ff_cold
+     - 51.36 % and 50.57 %, 2.42 mA
+   * -
+     - 10 samples at tt
+     - 33.7 % to 65.1 % (9 of 10 outside 47 % to 53 %), 1.90 mA to 1.96 mA
+   * - ``conversion``, capacitance only
+     - tt
+     - gain -2.57 dB against the pins (-4.28 dB against the EMF); IIP3
+       +21.17 dBm from -20.30 dBm and +23.37 dBm from -10.30 dBm; slope 2.56
+   * - ``isolation``, capacitance only
+     - 10 samples at tt
+     - 57.5 dB to 75.3 dB; drift of the RF pins at most 8.3 nV
+
+The conversion run at tt began 0.42 ps after 40 ns, because its deck then
+recorded from 40 ns; its figures were read with one point added at 40 ns by
+linear extrapolation, and the deck now records from 39 ns. Samples of
+different netlists draw their mismatch onto devices in a different order, so
+only the nominal runs compare across netlists.
+
+The decoupling on ``VDD`` is not drawn yet (``okelay:decoupling`` in
+``signoff/pending``).

@@ -28,3 +28,32 @@ def test_printout(capsys):
     emf = float(out.split("gain to the EMF")[1].split()[0])
     assert emf < 20 * math.log10(2 / math.pi) < pins
     assert "IF pole" in out
+
+
+def test_rf_coupling_time_constant_hand_figure():
+    # 2 kohm and 0.6 pF per side at 1 GHz: the pins' difference draws
+    # 2 x 0.6 pF x 1 GHz + 1 / 4 kohm = 1.45 mS, 689.7 ohm, 344.8 ohm per side;
+    # 20 pF into 50 + 344.8 ohm is 7.90 ns, the plan's figure of about 8 ns.
+    per_side = sizing.commutated_ohm(2000.0, 0.6e-12)
+    tau = sizing.rf_coupling_tau_s(2000.0, 0.6e-12)
+    print(f"commutated load {per_side:.1f} ohm per side, time constant {tau * 1e9:.3f} ns")
+    assert per_side == pytest.approx(344.83, rel=1e-3)
+    assert tau == pytest.approx(7.897e-9, rel=1e-3)
+    # a larger IF capacitor settles faster, as it loads the pins more
+    assert sizing.rf_coupling_tau_s(2000.0, 1.2e-12) < tau
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(0.0, 0.6e-12), (2000.0, -1e-15)])
+def test_rf_coupling_refuses_bad_load(resistance, capacitance):
+    with pytest.raises(ValueError):
+        sizing.commutated_ohm(resistance, capacitance)
+
+
+def test_printout_gives_ten_time_constants(capsys):
+    assert sizing.main() == 0
+    out = capsys.readouterr().out
+    tau = float(out.split("time constant")[1].split()[0])
+    ten = float(out.split("ten of them")[1].split()[0])
+    print(f"printed {tau} ns and {ten} ns")
+    assert ten == pytest.approx(10 * tau, abs=0.1)
+    assert 7.0 < tau < 8.5

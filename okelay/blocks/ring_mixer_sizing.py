@@ -13,6 +13,7 @@ CMIM_AREA_F_PER_UM2 = 1.5e-15   # CMIMA, section 2.12 MIM Capacitor
 CMIM_PERIMETER_F_PER_UM = 40e-18  # CMIMP, section 2.12 MIM Capacitor
 
 SOURCE_OHM = 50.0
+RF_COUPLING_F = 20e-12     # the block benches' RF coupling capacitor, each side
 NEXT_STAGE_F = 100e-15
 LO_HZ = 1e9
 IF_HZ = 10e6
@@ -43,6 +44,25 @@ def if_pole_hz(ron_ohm, capacitance_f):
     return 1 / (2 * math.pi * (SOURCE_OHM + ron_ohm) * capacitance_f)
 
 
+def commutated_ohm(resistance_ohm, capacitance_f, f_lo_hz=LO_HZ):
+    """Resistance that a differential DC at the RF pins sees, per side.
+
+    The on switches carry the RF pins' difference onto each IF node as a square
+    wave at the LO frequency. Each IF capacitor is charged through the pins by
+    the full difference twice a period, and each load resistor holds half the
+    difference all the time, so the difference draws 2 C f + 1 / (2 RL) from
+    the pins. Switch resistance is left out."""
+    if resistance_ohm <= 0 or capacitance_f <= 0 or f_lo_hz <= 0:
+        raise ValueError("resistance, capacitance and frequency must be positive")
+    differential = 1 / (2 * capacitance_f * f_lo_hz + 1 / (2 * resistance_ohm))
+    return differential / 2
+
+
+def rf_coupling_tau_s(resistance_ohm, capacitance_f, coupling_f=RF_COUPLING_F, f_lo_hz=LO_HZ):
+    """Time constant with which the RF pins' differential DC settles through the coupling capacitors."""
+    return coupling_f * (SOURCE_OHM + commutated_ohm(resistance_ohm, capacitance_f, f_lo_hz))
+
+
 def main():
     ron = switch_sizing.SMALL.ron_channel_ohm() + switch_sizing.SMALL.ron_contact_ohm()
     resistance = LOAD.resistance_ohm()
@@ -67,6 +87,13 @@ def main():
     print(f"  RF input, per side    {conversion.zin_ohm.real:6.0f} {conversion.zin_ohm.imag:+.0f}j ohm")
     print(f"  IF pole, (Rs + Ron) C {if_pole_hz(ron, total) / 1e9:6.2f} GHz")
     print(f"  RL C, for reference   {1 / (2 * math.pi * resistance * total) / 1e6:6.0f} MHz (not the IF pole)")
+    print()
+
+    # Print how fast the RF pins settle in the block benches
+    tau = rf_coupling_tau_s(resistance, total)
+    print(f"  commutated load, DC at the RF pins {commutated_ohm(resistance, total):6.0f} ohm per side")
+    print(f"  RF coupling {RF_COUPLING_F * 1e12:g} pF, time constant {tau * 1e9:6.2f} ns,"
+          f" ten of them {10 * tau * 1e9:6.1f} ns")
     return 0
 
 

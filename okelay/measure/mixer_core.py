@@ -19,18 +19,18 @@ COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(sp)", "v(sn)")
 LO_COLUMNS = ("v(lop)", "v(lon)", "v(ifp)", "v(ifn)")
 
 
-def level(path, plan, start=START, window=sp.WINDOW, points=sp.POINTS):
-    """One two-tone record: its level, and the gain against the pins and the EMF."""
+def level(path, plan, start=START, window=sp.WINDOW, points=sp.POINTS, rf_tone=sp.RF_TONES[0]):
+    """One two-tone record: its level, and the gain against the pins and the EMF at the first tone."""
     time, vectors = sp.read_wrdata(path, COLUMNS)
     pins = sp.differential_spectrum(time, vectors, "v(rfp)", "v(rfn)", start, window, points)
     emf = sp.differential_spectrum(time, vectors, "v(sp)", "v(sn)", start, window, points)
     output = sp.differential_spectrum(time, vectors, "v(ifp)", "v(ifn)", start, window, points)
     fundamental = sp.tone_amplitude(output, plan.if_tones[0])
     im3 = max(sp.tone_amplitude(output, tone) for tone in plan.im3_tones)
-    pin_amplitude = sp.tone_amplitude(pins, sp.RF_TONES[0])
+    pin_amplitude = sp.tone_amplitude(pins, rf_tone)
     return (sp.Level(sp.input_dbm(pin_amplitude), fundamental, im3),
             sp.gain_db(fundamental, pin_amplitude),
-            sp.gain_db(fundamental, sp.tone_amplitude(emf, sp.RF_TONES[0])))
+            sp.gain_db(fundamental, sp.tone_amplitude(emf, rf_tone)))
 
 
 def leakage_db(path, start=START, window=sp.WINDOW, points=sp.POINTS, lo=sp.LO):

@@ -112,14 +112,17 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `pair_small`, `pair_large` | differential pairs | `offset_mv` | printed by the deck |
 | `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
-| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
+| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` (full form, for `make stage-mc`) | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
+| `limiter` | `rx_mixer`, LO alone, RF pins through 20 pF to 50 ohm | `duty_pct` of `LOP_D` and `LON_D` at the top cell's labels, `idd_ma` | `okelay.measure.limiter` on `okelay.measure.duty` |
+| `conversion` | `rx_mixer`, LO sine and two RF tones at two levels 10 dB apart (full form only) | `gain_db`, `gain_emf_db`, `input_dbm` and `iip3_dbm` for each level, `im3_slope` | `okelay.measure.conversion` |
+| `isolation` | `rx_mixer`, LO alone, RF pins through 20 pF to 50 ohm (full form only) | `lo_if_db`, `lo_pin_mv`, `if_lo_uv`, `rf_drift_uv`; the run fails when the RF pins' differential DC moves by more than 7.9 uV over its window | `okelay.measure.isolation` |
 | `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
 | `layout_rules` | the GDS of every cell of the configuration, and the extracted netlist of one | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies`, `unmatched_devices` (gates, rppd bodies and MIM plates in the GDS against the kit devices of the extracted netlist) | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures, and the duty cycle and supply current of `limiter_core`, on the extracted limiter at every corner and in every sample. `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
 
 ## Tests
 
