@@ -5,7 +5,9 @@ conversion: the block with its limiter, two RF tones at two levels 10 dB apart
 * IM3 products (6.67 and 16.67 MHz) off every second-order bin of a 300 ns
 * window. The IF pins see 100 fF each. Each level runs from the operating
 * point for 40 ns of settling and the 300 ns window, recorded from 39 ns, at
-* reltol 1e-5 with steps of at most 5 ps.
+* reltol 1e-5 with steps of at most 2 ps. At tt on the capacitance-only
+* netlist, steps of 5 ps moved the intercept from the lower level by 0.55 dB,
+* more than the 0.5 dB that a faster setting may move it.
 .param flo=1g alo=0.05 frf1=1.01g frf2=1.013333333333g emf=0.0372
 .options reltol=1e-5
 
@@ -31,11 +33,11 @@ ccn cn rfn 20p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 340n 39n 5p
+tran 2p 340n 39n 2p
 wrdata low.txt v(rfp) v(rfn) v(ifp) v(ifn) v(sp) v(sn)
 alterparam emf=0.11764
 reset
-tran 5p 340n 39n 5p
+tran 2p 340n 39n 2p
 wrdata high.txt v(rfp) v(rfn) v(ifp) v(ifn) v(sp) v(sn)
 .endc
 .end

@@ -79,7 +79,8 @@ synthetic records with hand figures.
    * - ``conversion``
      - two tones at 1.01 and 1.013333 GHz, EMF of 37.2 mV and 117.6 mV per
        tone (10 dB apart), each to 340 ns in its own transient of the same
-       deck, recorded from 39 ns, ``reltol`` 1e-5, steps of at most 5 ps
+       deck, recorded from 39 ns, ``reltol`` 1e-5, steps of at most 2 ps
+       (next section)
      - ``gain_db`` at the lower level against the RF pins, ``iip3_dbm`` from
        each level at 1:3, ``im3_slope``, with the larger of the two IM3
        products. The 300 ns window from 40 ns holds 300 LO periods and puts the
@@ -135,19 +136,54 @@ deck cut short at 20 ns with the two tones on.
      - 80.3 s
 
 Two thirds of the time on the netlist with resistance goes to the ``VSS``
-network, which Magic splits at every tap contact and device terminal. The
+network, which Magic splits at every tap contact and device terminal. Extracted on
+their own, ``lo_limiter`` has 3,196 of its 4,340 resistors on ``VSS`` (most
+primitives in it have their own tap ring) and ``ring_mixer`` 279 of its 443. The
 capacitance-only netlist is not a stand-in for it: at tt the ``limiter`` bench
 gave 50.05 % and 49.66 % of duty and 2.11 mA on it against 49.43 %, 49.18 %
 and 1.91 mA with resistance, a tenth of the current apart.
 
-From the 20 ns pieces, one level of ``conversion`` (340 ns) takes about 73
-minutes on the netlist with resistance and 13 minutes without it (measured
-without it: 13.5 and 14.0 minutes for the two levels), and one ``isolation``
-run (110 ns) about 24 minutes with resistance and 4 minutes without. The short form judges conversion at
+One level of ``conversion`` (340 ns) with 5 ps steps took 76 minutes on the
+netlist with resistance and 13.5 and 14.0 minutes for the two levels without
+it; from the 20 ns pieces, one ``isolation`` run (110 ns) takes about 24
+minutes with resistance and 4 minutes without. The short form judges conversion at
 three corners with two levels each and isolation in ten samples, 6 x 73 plus
 10 x 24 minutes, about 680 core-minutes, against the 120 core-minutes of CI's
 hour on two cores, before the faults that must be caught by those rows. Even
 the capacitance-only netlist needs about 125 core-minutes for those two rows.
+
+Steps of 5 ps are not exact enough for the intercept. On the
+capacitance-only netlist at tt, the conversion deck with 5 ps steps and with
+the reference of 2 ps steps (both at ``reltol`` 1e-5, ``signoff sim`` of a
+working copy of d40aa49) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps
+     - Gain
+     - IIP3 from -20.3 dBm
+     - IIP3 from -10.3 dBm
+     - Slope
+     - Time per level
+   * - 5 ps
+     - -2.5695 dB
+     - +21.17 dBm
+     - +23.36 dBm
+     - 2.56
+     - 12.5 and 16.1 minutes
+   * - 2 ps
+     - -2.5705 dB
+     - +20.62 dBm
+     - +23.39 dBm
+     - 2.45
+     - 34.5 minutes (lower level)
+
+The gain agrees within 0.001 dB, but the intercept from the lower level moves
+by 0.55 dB, more than the 0.5 dB that a faster setting may move it, so the
+deck uses 2 ps steps. The IM3 product at the lower level lies 83 dB below the
+IF tones, where the step's error shows first. On that netlist it made the lower
+level 2.8 times as long.
 On the capacitance-only netlist, where the 318 extracted MOS set the pace, a
 nanosecond takes about 2.3 s. The short form of
 those rows therefore needs either a block that simulates several times
@@ -176,17 +212,25 @@ Figures so far
    * -
      - 10 samples at tt
      - 33.7 % to 65.1 % (9 of 10 outside 47 % to 53 %), 1.90 mA to 1.96 mA
-   * - ``conversion``, capacitance only
+   * - ``conversion``, capacitance only, 2 ps steps
      - tt
      - gain -2.57 dB against the pins (-4.28 dB against the EMF); IIP3
-       +21.17 dBm from -20.30 dBm and +23.37 dBm from -10.30 dBm; slope 2.56
+       +20.62 dBm from -20.30 dBm and +23.39 dBm from -10.30 dBm; slope 2.45
+   * - ``conversion``, with resistance, 5 ps steps, lower level only
+     - tt
+     - gain -2.59 dB against the pins (-4.20 dB against the EMF) at
+       -20.20 dBm; IM3 68.7 dB below the IF tones, so an intercept of
+       +14.1 dBm from that level, 7 dB below the capacitance-only netlist's.
+       The higher level had not finished when this was written
    * - ``isolation``, capacitance only
      - 10 samples at tt
      - 57.5 dB to 75.3 dB; drift of the RF pins at most 8.3 nV
 
-The conversion run at tt began 0.42 ps after 40 ns, because its deck then
-recorded from 40 ns; its figures were read with one point added at 40 ns by
-linear extrapolation, and the deck now records from 39 ns. Samples of
+The first conversion runs began 0.42 ps after 40 ns, because the deck then
+recorded from 40 ns; their figures were read with one point added at 40 ns by
+linear extrapolation. A rerun of the capacitance-only netlist recording from
+39 ns gave the same figures within 0.001 dB, and the deck now records from
+39 ns. Samples of
 different netlists draw their mismatch onto devices in a different order, so
 only the nominal runs compare across netlists.
 

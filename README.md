@@ -148,16 +148,16 @@ The half-width and output PMOS patches were applied to copies of the project for
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit 850eac4, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit d40aa49, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 75 s |
-| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 23 s and 33 s |
-| LVS | 24 s and 15 s |
-| Extraction with resistance | 28 s and 26 s |
-| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, limiter and LO-absent benches with their samples | 53 s and 1,742 s |
-| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 54 s and 86 s |
-| `.ci/run` whole | 2,055 s (34.3 min) |
+| Unit tests | 86 s |
+| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 20 s and 29 s |
+| LVS | 18 s and 13 s |
+| Extraction with resistance | 22 s and 23 s |
+| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, the block's limiter bench and the LO-absent bench with their samples | 45 s and 1,805 s |
+| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 45 s and 75 s |
+| `.ci/run` whole | 2,099 s (35.0 min) |
 
-Nearly all of it is the 26 simulations of the extracted limiter driving the extracted ring mixer, 13 of the limiter bench (about 3.5 minutes each on one core) and 13 of the LO-absent bench (about 2 minutes each), two at a time. The block's conversion and isolation benches are not built yet and will add to it.
+Nearly all of it is the 26 simulations of the extracted block and the extracted limiter, 13 of the block's limiter bench (131 s to 187 s each) and 13 of the LO-absent bench on the extracted limiter driving the extracted ring mixer (99 s to 137 s each), two at a time, as the run folders of that CI run give them. The block's conversion and isolation benches are not in CI, because on the extracted block they need several times its hour (Receiver block guide, section Simulation time).
