@@ -33,7 +33,7 @@ def test_printout(capsys):
 def test_rf_coupling_time_constant_hand_figure():
     # 2 kohm and 0.6 pF per side at 1 GHz: the pins' difference draws
     # 2 x 0.6 pF x 1 GHz + 1 / 4 kohm = 1.45 mS, 689.7 ohm, 344.8 ohm per side;
-    # 20 pF into 50 + 344.8 ohm is 7.90 ns, the plan's figure of about 8 ns.
+    # 20 pF into 50 + 344.8 ohm is 7.90 ns, the figure of about 8 ns in okelay architecture, section Benches and measurements.
     per_side = sizing.commutated_ohm(2000.0, 0.6e-12)
     tau = sizing.rf_coupling_tau_s(2000.0, 0.6e-12)
     print(f"commutated load {per_side:.1f} ohm per side, time constant {tau * 1e9:.3f} ns")
