@@ -33,12 +33,13 @@ signoff-full: build
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/rx_mixer.toml
 
-# Monte Carlo of the limiter at tt, mismatch drawn in one group of stages at a time
+# Monte Carlo of the second limiter at tt with its wiring budget, mismatch
+# drawn in one group of stages at a time
 stage-mc: build
-	$(PYTHON) -m okelay.blocks.lo_limiter build/spice/stages
-	@for group in $$($(PYTHON) -c "from okelay.blocks.lo_limiter import GROUPS; print(*GROUPS)"); do \
-		$(SIGNOFF) sim signoff/rx_mixer.toml limiter_core --schematic --corner tt --samples 40 \
-			-D limiter_schematic=build/spice/stages/$$group/lo_limiter.spice --out build/stage_mc/$$group || exit 1; \
+	$(PYTHON) -m okelay.blocks.lo_limiter_fast build/spice/stages
+	@for group in $$($(PYTHON) -c "from okelay.blocks.lo_limiter_fast import GROUPS; print(*GROUPS)"); do \
+		$(SIGNOFF) sim signoff/rx_mixer.toml fast_sizing --schematic --corner tt --samples 40 \
+			-D fast_schematic=build/spice/stages/$$group/lo_limiter_fast.spice --out build/stage_mc/$$group || exit 1; \
 	done
 
 clean:

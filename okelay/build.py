@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from .blocks import lo_limiter, ring_mixer, rx_mixer
+from .blocks import lo_limiter, lo_limiter_fast, ring_mixer, rx_mixer
 from .layout import gds
 from .primitives import cascode_mirror, cmim_array, diff_pair, guard_ring, rppd_array, switch_quad
 
@@ -28,13 +28,20 @@ CELLS = {
     "rx_mixer": (rx_mixer, rx_mixer.DEFAULT),
 }
 
+# Cells drawn so far on the schematic only
+SCHEMATICS = {
+    "lo_limiter_fast": (lo_limiter_fast, lo_limiter_fast.DEFAULT),
+}
+
 
 def build(name, folder):
-    """Write one cell's GDS and SPICE into the build folder."""
-    module, params = CELLS[name]
+    """Write one cell's GDS and SPICE into the build folder, or only its SPICE while it has no layout."""
+    module, params = CELLS[name] if name in CELLS else SCHEMATICS[name]
 
-    cell = module.layout(name, params)
-    gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
+    cell = None
+    if name in CELLS:
+        cell = module.layout(name, params)
+        gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
     os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
     path = os.path.join(folder, "spice", f"{name}.spice")
     with open(path + ".partial", "w") as handle:
@@ -46,10 +53,10 @@ def build(name, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=[*CELLS, *SCHEMATICS])
     args = parser.parse_args(argv)
     for name in args.cells:
-        if name not in CELLS:
+        if name not in CELLS and name not in SCHEMATICS:
             print(f"build: no cell named {name}", file=sys.stderr)
             return 2
         print(f"build: {name}", flush=True)

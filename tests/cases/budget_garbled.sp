@@ -1,0 +1,5 @@
+* budget test cell with a line that names no kit device
+.subckt lo_limiter_fast LOP LON LOP_D LON_D VDD VSS
+XN1 mid LOP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+R1 mid VSS 1k
+.ends

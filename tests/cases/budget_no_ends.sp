@@ -1,0 +1,3 @@
+* budget test cell that never ends
+.subckt lo_limiter_fast LOP LON LOP_D LON_D VDD VSS
+XN1 mid LOP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -33,7 +33,7 @@ The limits files are copies of the locked specification and are never edited her
 | `make` | builds, then runs the block's short-form sign-off |
 | `make check` | builds, runs the unit tests and every short-form configuration, and fails if any of them fails |
 | `make signoff-full` | builds and runs the full form |
-| `make stage-mc` | runs the limiter bench on the schematic in 40 samples at tt once for each group of stages, with mismatch in that group only |
+| `make stage-mc` | runs the second limiter's sizing bench on the schematic in 40 samples at tt once for each group of stages, with mismatch in that group only |
 
 ## Cells
 
@@ -56,6 +56,7 @@ The limits files are copies of the locked specification and are never edited her
 | `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
 | `rx_mixer` | the block: `ring_mixer` mirrored onto `lo_limiter`, its LO trunks facing the limiter's drive risers, with `VDD` and `VSS` joined over Metal5 and TopMetal1 | rx_mixer, rx_mixer_ci |
 | `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
+| `lo_limiter_fast` | the second LO limiter, on the schematic only: three resistively loaded 0.13 um pairs coupled through cap_cmim, a self-biased inverter, a decision, a pre-driver and a driver inverter in each phase, a latch between the decisions and a rest-state stack (70 MOS fingers) | rx_mixer (sizing benches) |
 
 Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
 
@@ -119,10 +120,13 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
+| `fast_sizing`, `fast_sizing_twice` | `lo_limiter_fast` (schematic) driving the gates of `ring_mixer`, every inner net loaded with its wiring budget or twice it | `duty_pct` for each phase, `idd_ma` | `okelay.measure.budget` on `okelay.measure.duty` |
+| `fast_absent` | the same with the LO at 0 V | `rail_error_pct`, `crossings` | `okelay.measure.budget` on `okelay.measure.lo_absent` |
+| `fast_tails` | the same at the operating point | `tail_margin_mv`, the least Vds - Vdsat of the nine tail devices | `okelay.measure.budget` |
 | `layout_rules` | the GDS of every cell of the configuration, and the extracted netlist of one | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies`, `unmatched_devices` (gates, rppd bodies and MIM plates in the GDS against the kit devices of the extracted netlist) | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`.
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`. The four `fast_` benches size the second limiter before it is drawn. Each is a command that copies the schematic netlist that signoff gives, adds a capacitor from every inner net to VSS at the net's wiring budget (`okelay.blocks.lo_limiter_fast_sizing.budgets`), and runs its deck in `benches/` on one thread. No row reads them, so run them with `signoff sim signoff/rx_mixer.toml fast_sizing --schematic`, adding `--corner` or `--samples 40` as needed (LO limiter guide, section Sizing runs).
 
 ## Tests
 
@@ -132,7 +136,7 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | --- | --- |
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
 | `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
-| `output_pmos.patch`: the PMOS of the buffer that drives `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block and its limiter bench exist |
+| `output_pmos.patch`: the PMOS of the second limiter's driver of `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block holds the second limiter |
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 | `if_short.patch`: a TopMetal1 strap joins the upper `IFN` and `IFP` bars of the IF load | `lvs:ring_mixer` |
 | `contact_spacing.patch`: one Via4 cut of an IF feed moved 200 nm towards its neighbour | `drc:ring_mixer` |
@@ -142,7 +146,7 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 
 The ring mixer's interleaved IF capacitor array lists no dummy (a 2 by 4 checkerboard gives `IFP` and `IFN` equal edges), so the fault that removes one of its listed dummies has nothing to remove there. The plain array `cmim_array_small`, which lists its ring of dummies, carries that fault instead.
 
-The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries come with the block's benches, and the output PMOS patch must first be drawn again on the mirrored drivers.
+The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries are not written yet: the half-width switch waits for the isolation bench to fit CI, and the output PMOS for the block to hold the second limiter. `tests/test_faults.py` checks that every patch still applies to the sources.
 
 ## CI
 
