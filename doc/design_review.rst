@@ -6,11 +6,12 @@ architecture before any layout was drawn. The table below gives each finding
 with the test or run that covers it, and it is kept up to date as the steps of
 okelay architecture, section Order of work, land. Steps 1 to 4 (the switch
 quad, the arrays, the ring mixer and its balanced floorplan, and the LO
-limiter's primitives) are done. Step 5, the limiter finished, is drawn and
-extracted, and its duty cycle and LO-absent rows after extraction stand open
-with their figures (LO limiter, section Duty cycle after extraction). Many of
-the covering tests belong to later steps. Every open item is held in the pending list under the key
-named in its row, and you can follow it there until its step closes it.
+limiter's primitives) are done. The first limiter is drawn and extracted,
+and its duty cycle and LO-absent rows after extraction stand open with their
+figures (LO limiter, section First design). The second limiter, step 8,
+meets its targets on the schematic. Many of the covering tests belong to
+later steps. Every open item is held in the pending list under the key named
+in its row, and you can follow it there until its step closes it.
 
 The checks that exist so far are the unit tests under ``tests/`` and the
 signoff configurations ``signoff/primitives.toml`` and
@@ -94,8 +95,8 @@ Findings
        area and that every later pair input is reached only through a
        capacitor. The limiter bench on the schematic gives 48.46 % to
        51.37 % over 40 samples at tt (sigma 0.56 %) and 49.91 % to 50.82 %
-       over the seven corners (LO limiter, section Duty cycle over corners
-       and mismatch).
+       over the seven corners, at an earlier commit of the first design
+       (LO limiter, section First design, gives the last figures).
      - Met on the schematic. The layout is open under
        ``okelay:cell:lo_limiter``.
    * - 4
@@ -429,6 +430,84 @@ keeps the numbering of the project's review record.
        plain capacitor array, because the interleaved one lists none) must
        fail that row.
      - Closed.
+
+Review of the block's first drawing
+-----------------------------------
+
+The first drawing of the block was reviewed after it was measured, and the
+plan was changed for the limiter, the CI hour and the tone plan. The rows
+below are those that the second limiter on the schematic answers. The
+others (the area, the block's speed, the block against its cells, the CI
+hour, the tone plan and the random draw's survivors) follow with the
+limiter's layout and the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 9 6 30 28 24 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - 20
+     - The limiter works on the schematic only
+     - high
+     - After extraction the first limiter does not toggle at ss_hot and its
+       samples at tt spread over tens of points of duty, because its layout
+       adds 20 fF to 60 fF to every node and each 0.35 um stage then gains
+       about 1 at 1 GHz.
+     - A second limiter, ``lo_limiter_fast``: three 0.13 um pairs coupled
+       through cap_cmim, self-biased inverters only behind the gain, a wiring
+       budget on every net, and a layout in signal order with shared rings.
+     - The sizing benches ``fast_sizing`` and ``fast_sizing_twice`` with the
+       budget on every net at seven corners and in 40 samples (LO limiter,
+       section Sizing runs, commit 150d01e); the node budget row and the duty
+       rows after extraction come with the layout.
+     - Met on the schematic; the layout is open under
+       ``okelay:lo_limiter_fast_layout``.
+   * - 25
+     - A node budget at the study's edge
+     - high
+     - The study's design toggled at ss_cold only up to 20 fF a node, so a
+       20 fF budget passes CI's three corners and fails the full form at
+       ss_cold.
+     - Each net's budget is set so that the duty cycle holds at every corner
+       with twice the budget, ss_cold and tt_cold included: 10 fF on every
+       signal net, 50 fF on the two bias nets.
+     - ``fast_sizing_twice`` at seven corners: 49.74 % to 52.01 %, the
+       highest at ss_cold (commit 150d01e). ``tests/test_lo_limiter_fast_sizing.py``
+       fails when a net of the netlist has no budget, and the bench command
+       refuses such a netlist (``tests/test_budget.py``).
+     - Met on the schematic.
+   * - 26
+     - The limiter's weakest corners are not in CI
+     - high
+     - ss_cold (gain), tt_cold (rest state) and ff_hot (current) lie outside
+       the short form, so a limiter that passes CI can miss at release.
+     - The sizing module prints the supply current at every corner and at
+       ff_hot with the budget against a target of 2.5 mA, and the sizing
+       benches run at all seven corners.
+     - ``python -m okelay.blocks.lo_limiter_fast_sizing``; ``fast_sizing``
+       gives 2.39 mA at ff_hot, ``fast_absent`` holds opposite rails at all
+       seven corners and in 40 samples, and 10 samples at each other corner
+       (commit 150d01e). After the layout, the benches on the extracted
+       block at all seven corners are recorded with every change of it.
+     - Met on the schematic; the runs after extraction come with the layout.
+   * - 29
+     - A duty loop could hide the output-PMOS fault
+     - medium
+     - A trial loop brought a quarter-width output PMOS from 42.9 % to
+       50.00 %, and its 12 ns filter settled inside the bench's window.
+     - The second limiter has no loop. Its rest state is set by a latch and
+       a stack that conducts only while both phases sit near mid-rail.
+     - ``tests/faults/output_pmos.patch`` on the second limiter's driver of
+       ``LOP_D``: 44.82 % at tt, 42.66 % at ss_hot and 46.35 % at ff_cold with
+       ``fast_sizing`` (LO limiter, section Output PMOS fault).
+     - Open until the block holds the second limiter and the patch has its
+       ``[[fault]]`` entry (``okelay:fault:output_pmos``).
 
 Parameters that the primitives refuse
 -------------------------------------

@@ -2,15 +2,20 @@ LO limiter
 ==========
 
 The limiter squares the 1 GHz LO sine of 100 mV peak differential into two
-complementary rail-to-rail drives for the switch gates. Three resistively
-loaded NMOS pairs amplify the sine, and each hands it on to the next through
-a series capacitor, so that no stage passes its DC offset on. Two
-mirror-loaded pairs with swapped inputs take the third stage's output, also
-through capacitors. Each of them is coupled into a CMOS inverter whose input
-is held at the inverter's own switching threshold by a replica inverter, a
-pair of weak cross-coupled inverters holds the two phases complementary, and
-two buffer inverters drive each phase into the gates. A second cross-coupled
-pair sits on the outputs ``LOP_D`` and ``LON_D``.
+complementary rail-to-rail drives for the switch gates of the ring mixer. This
+guide describes the second design, the cell ``lo_limiter_fast``, which exists
+on the schematic. It is sized so that it still works with the wiring that a
+compact layout adds to every node. Until it is drawn, the block ``rx_mixer``
+holds the first design, ``lo_limiter``, whose figures and faults are given in
+section First design at the end.
+
+Three resistively loaded NMOS pairs of 0.13 um amplify the sine. Each hands it
+on to the next through a cap_cmim coupling, so that no stage passes its DC
+offset on, and the last couples into a self-biased CMOS inverter in each
+phase. A decision, a pre-driver and a driver inverter follow in each phase. A
+latch between the two decision nodes holds the phases apart, and a small
+series stack pulls one decision low while both phases rest at mid-rail, which
+sets a static state with the LO absent.
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +25,10 @@ pair sits on the outputs ``LOP_D`` and ``LON_D``.
      - Description
    * - ``LOP``, ``LON``
      - input
-     - LO sine, AC-coupled outside the block; the limiter sets the common mode (0.9 V at tt)
+     - LO sine, AC-coupled outside the block; the limiter sets the common mode (1.04 V at tt)
    * - ``LOP_D``, ``LON_D``
      - output
-     - gate drive of the switch quad, 0 V to vdd
+     - gate drive of the switch quad, 0 V to vdd, ``LOP_D`` high while ``LOP`` is high
    * - ``VDD``, ``VSS``
      - supply
      - every bias is taken from these pins
@@ -31,374 +36,404 @@ pair sits on the outputs ``LOP_D`` and ``LON_D``.
 Design
 ------
 
-``python -m okelay.blocks.lo_limiter_sizing`` prints the hand calculation.
+``okelay.blocks.lo_limiter_fast`` writes the netlist from
+``FastLimiterParams``, whose sizes are in nm. Every device is a kit device.
 
-Each gain stage takes 200 uA into a 4 kohm rppd load. The first stage uses
-32 um by 0.35 um per side (11.2 um2), the others 8 um by 0.35 um. The
-coupling capacitors are cap_cmim units of 10 um (152 fF), and each following
-input is biased through 11.4 kohm of rppd (0.5 um by 22 um), which puts the
-high-pass corner at 92 MHz, a decade below the LO. The LO inputs are biased
-through the same resistors. A divider of rppd from the supply sets the common
-mode of the gain stages at 0.75 vdd and that of the converters at 0.65 vdd.
-The converters' pairs need the lower one, because their mirror loads hold
-their drains near vdd minus a PMOS gate voltage.
-
-Coupling removes the offset of every stage ahead of the converters from the
-duty cycle. A linear stage passes the sine's zero crossings unchanged, and
-the capacitor blocks the DC that its offset adds. Only the converters' own
-offsets remain, against a signal of about 250 mV peak differential at their
-inputs. The converters use 16 um by 0.35 um for the NMOS pairs and the PMOS
-mirror loads alike, which gives 2.7 mV of offset sigma and at most 0.34 % of
-duty sigma. Every device ahead of the CMOS inverters is at 0.35 um or longer.
-
-The converters' outputs are coupled through cap_cmim units of 7.5 um into the
-first inverters (2 um and 6 um), whose inputs rest at the output of a replica
-inverter (0.6 um and 1.8 um, drawn as two halves) with its input tied to its
-output. With the LO absent, every
-inverter of the chain therefore rests at its switching threshold, where the
-two cross-coupled pairs decide, and the drive nets settle on opposite rails.
-The cross-coupled pair behind the first inverters is 0.3 um by 0.9 um, weak
-enough that the first inverters flip it on the schematic at ss_hot, where the
-converters swing least. After extraction they no longer do at ss_hot (see
-below).
-
-Every tail is a mirror of one sg13_lv_nmos of 10 um by 1 um per unit, 68 uA
-in and 200 uA out. The five tails share one reference, two rppd units of
-0.5 um by 9 um in parallel from the supply. The tails of the first design were
-low-voltage cascodes, whose bottom devices sat in triode at tt (0.12 V on the
-drains with 0.67 V on the gates). The kit's model does not let a device saturate with less than about 5 kT/q
-across it even in weak inversion (0.11 V at -40 C, 0.18 V at 125 C), so a
-cascode under a pair needs 0.36 V to 0.46 V with the 50 mV margin, which a
-1.08 V supply does not leave under a pair whose gates sit near 0.8 V. A
-single long device needs half of that.
-
-Each pair side and each mirror branch is split into unit devices in the
-netlist as in the primitives' layouts. The stages and the converters are cells
-of the ``diff_pair`` primitive with two fingers a unit, and the tail is a cell
-of the ``cascode_mirror`` primitive in its one-row mode without cascodes.
-
-The test of the sizing module runs a 40-sample schematic Monte Carlo of the
-input pair alone (``tests/test_lo_limiter_sizing.py``, commit 28d4b53): the
-offset sigma is 1.36 mV against 1.65 mV in the hand calculation, with a
-worst sample of 4.47 mV. The sigma of 40 samples carries a statistical error
-of about 11 %, so the two agree within twice that, and the test allows 35 %.
-
-Layout
-------
-
-``okelay.blocks.lo_limiter.layout`` places the limiter's cells in six rows and
-routes every net in the channels between them. Each pin is taken up on a via
-stack to a Metal5 riser, and each riser to a Metal4 track of its net in the
-channel above or below its row. A net whose pins no single channel serves, the
-supplies and the bias nets, runs on a Metal5 spine to the right of the rows.
-The router refuses a riser or a track that would touch another net, and names
-that net.
-
-.. list-table:: Rows, bottom first
+.. list-table:: Devices of ``FastLimiterParams()``
    :header-rows: 1
 
-   * - Row
-     - Cells
-   * - 1
-     - tails of the converters, bias divider
-   * - 2
-     - tails of the three gain stages
-   * - 3
-     - each gain pair (``diff_pair``) beside its two load resistors (``rppd_array``)
-   * - 4
-     - each coupling capacitor pair (``cap_cmim``) beside the two bias resistors of the next input
-   * - 5
-     - converter pairs between their PMOS mirror loads (``diff_pair``)
-   * - 6
-     - CMOS drivers, the inverters' coupling capacitors and bias resistors, tail reference
+   * - Part
+     - Devices
+   * - gain pairs, three
+     - sg13_lv_nmos, two units of 4 um by 0.13 um a side in the order ABBA, a dummy at each end
+   * - loads
+     - rppd 1 um by 12 um (3.1 kohm) from each output to VDD
+   * - tails
+     - three sg13_lv_nmos units of 20 um by 1 um a stage, mirrored from one diode of 10 um by 1 um
+       fed through rppd 0.5 um by 40 um from VDD; a dummy unit at each end of the row
+   * - common mode
+     - rppd divider 0.5 um by 8 um over 0.5 um by 52 um, 0.87 vdd at ``vcm``
+   * - couplings between pairs
+     - cap_cmim 8 um (97 fF) in series, rppd 0.5 um by 20 um (10.4 kohm) from ``vcm`` to the next input;
+       the LO inputs are biased through the same resistors
+   * - coupling into the inverters
+     - cap_cmim 11 um (183 fF)
+   * - self-biased inverters
+     - 3 um and 6 um (0.13 um), rppd 0.5 um by 40 um (20.8 kohm) from output to input
+   * - decision inverters
+     - 2 um and 4 um
+   * - latch
+     - two inverters of 1.5 um and 3 um, cross-coupled between the decision nodes ``dp`` and ``dn``
+   * - rest stack
+     - two sg13_lv_nmos of 0.5 um in series from ``dp`` to VSS, gates on the two self-biased outputs ``ap`` and ``an``
+   * - pre-drivers
+     - 4 um and 8 um
+   * - drivers
+     - 8 um (2 fingers) and 13 um (4 fingers)
+   * - driver row dummies
+     - 1 um NMOS and 3 um PMOS at each end
 
-Every matched pair of transistors is a common-centroid ``diff_pair`` with a
-dummy unit at each end, and every tail a one-row ``cascode_mirror`` with
-dummies. Each pair of resistors is one ``rppd_array`` of two units with a dummy
-at each end. The two capacitors of each coupling are mirror images side by side
-without dummies. Their mismatch only scales the signal, because neither
-resistors nor capacitors carry an offset past the next coupling capacitor. The
-bias divider is one array of 20 equal rppd units of 0.5 um by 3.75 um in
-series, tapped after 5 and 7 units, so that its ratio comes from the unit
-count.
+The limiter holds 70 MOS fingers, dummies included, against a budget of 80.
 
-The CMOS drivers are one cell drawn as a left half and its mirror image about
-the cell's axis, with every P net exchanged for its N net. The two first
-inverters and the two halves of their replica are therefore mirror images, not
-common-centroid pairs, so a gradient across the 35 um row shifts one phase's
-threshold against the other's. The cross-coupled
-pairs join the two halves through a crossing at the axis, where one net climbs
-to Metal4 and the other stays on Metal3, so that both nets have the same
-length of wire. The bench ``drive_load`` reads the extracted netlist and
-prints the wiring capacitance of both drive nets. An own row holds their
-difference to 1 fF. The parameter object lists the dummies of the limiter's
-own cells (``LimiterParams.required_dummies``): one NMOS and one PMOS at each
-end of the driver row and one unit at each end of the divider.
+The gain pairs use the shortest gate, because each stage is AC-coupled to the
+next and no offset of a pair reaches the duty cycle. Gain per femtofarad is
+therefore what counts. Only the tails and their reference are long (1 um),
+for current accuracy and to keep them in saturation. The first stage sees
+the input sine and stays linear, and the third limits. The coupling into the
+inverters delivers 0.48 V peak to peak to each self-biased inverter at
+ss_cold and 0.20 V at ff_hot, where the inverters have gain to spare.
+Self-biased inverters are not gain stages here. At 1.08 V and the ss corners
+they rest at mid-rail with both devices near threshold, so they are driven
+only with a swing that switches them. In the design study on a working copy
+the same chain with two pairs stopped toggling at ss_cold between 10 fF and
+20 fF on every net, and the third pair moves that limit past 20 fF.
 
-.. list-table:: The layout at the commit of this text, ``python -m okelay.build`` and ``signoff extract``
+The input common mode is 0.87 vdd. It keeps every tail at least 100 mV above
+saturation at ss_hot, where the model's Vdsat is largest, and the pairs'
+drains sit low enough that the pairs at ff_hot work partly in triode there.
+The tails come from a resistor reference, so their current rises with vdd:
+220 uA a stage at ss_cold, 302 uA at tt and 407 uA at ff_cold. A
+threshold-referenced source was tried on a working copy to turn that round,
+and it did not start at 1.08 V, because it stacks a PMOS diode on two NMOS
+gate voltages.
+
+The swings and tail currents in this section come from a transient of the
+``fast_sizing`` circuit that also records the inner nets, on the netlist of
+commit 150d01e with the budget added.
+
+A rest state that the circuit sets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the LO absent, every stage of an AC-coupled chain rests at its own bias
+point. The self-biased inverters rest at their threshold, both decision
+inverters at theirs, and the latch between them has a balanced state. The
+operating point can land there, and a transient started from it then leaves
+only through the solver's residue, which can take longer than the 20 ns before
+the window. The rest stack removes that state. While both self-biased outputs
+sit near mid-rail, its two devices conduct and pull ``dp`` low, so the latch
+has no balanced state to settle in and holds the decisions on opposite rails.
+While the LO runs, ``ap`` and ``an`` are complementary and the stack conducts
+only while both pass mid-rail at a crossing.
+
+That brief current is a tilt that acts while the LO runs. The sizing module
+estimates it at 0.16 % of duty per phase, from the stack's current against
+the decision inverter's drive over the time both gates stay above threshold.
+The runs below measure 0.12 % to 0.26 %: the same benches with the gate of the
+stack's upper device tied to VSS (an edit of ``build/spice/lo_limiter_fast.spice``
+in a copy of commit 150d01e) give 49.98 % and 50.03 % at tt, against 49.83 %
+and 50.16 % with the stack. The latch decides which phase rests high. At the
+seven corners ``LOP_D`` rests low at five and high at tt_cold and ss_cold, and
+the samples divide between the two, but the two drive nets always rest on
+opposite rails.
+
+Several rest-state circuits were tried in the design study on a working copy
+before this one. A weaker latch of 0.3 um and 0.6 um beside two stacks
+settled at its balanced point in 20 of 40 samples, and a latch alone of 1 um
+and 2 um did so at ss_cold. Two stacks without a latch, large enough to hold
+every sample, cost up to 2.2 % of duty at ff_hot. A detector of the LO
+(NAND and NOR gates of ``ap`` and ``an`` enabling a small current into the
+inverters' inputs) did not tell a slow crossing from a missing LO at ff_hot,
+and a static tilt of the pre-drivers behind an AC-coupled decision cost 1.8 %
+to 3.6 % of duty.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+``python -m okelay.blocks.lo_limiter_fast_sizing`` prints the hand
+calculation: the tail current from the reference, each pair's
+transconductance, output resistance and node capacitance with the wiring
+budget, the gain of each stage at 1 GHz with the budget and with twice the
+budget, the corners of the couplings, the tilt of the rest stack, the finger
+count, the supply current at every corner's supply, and the budget of every
+net.
+
+.. list-table:: Hand figures against simulation at tt
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - bounding box
-     - 132.9 um by 153.3 um, 20,369 um2
-   * - extracted devices
-     - 282 MOS (one per finger), 58 rppd, 8 cap_cmim
-   * - extracted parasitics
-     - 4,338 resistors and 1,465 capacitors
-   * - wiring capacitance of ``LOP_D`` and ``LON_D``
-     - 14.17 fF and 14.28 fF, 0.11 fF apart
+     - Hand
+     - Simulation
+   * - stage 1 differential gain at 1 GHz, every net at its budget
+     - 2.64
+     - 2.64 (``tests/test_lo_limiter_fast_sizing.py``, AC at 1 GHz)
+   * - gm of one pair side
+     - 1.94 mS (square law fitted to IDSN013)
+     - 1.59 mS (operating point of the two units of one side)
+   * - tail current of one stage
+     - 239 uA
+     - 302 uA (operating point of the three tail units)
+   * - supply current, tt
+     - 1.30 mA
+     - 1.62 mA (``fast_sizing``)
+   * - supply current, ff_hot, with the budget
+     - 1.99 mA
+     - 2.39 mA (``fast_sizing``)
 
-The limiter alone takes more than the 20,000 um2 that the specification allows
-the block, against the 2,000 um2 of the first estimate. Most of it is channel
-and empty row space around cells of unequal height, the tall rppd arrays of
-the coupling resistors, and the ptap ring of every primitive cell. The block's
-``area`` row cannot be met with this floorplan. The extracted netlist drives the
-simulation time of the short form. One run of the limiter bench took about
-8 minutes on one core with the 5 ps step limit and the record to 30.5 ns of
-the bench's first version, and takes about 3.5 minutes with the 10 ps limit
-and the record to 26 ns of this one, against about 40 seconds with the
-schematic limiter.
+The gain agrees by a cancellation. The square law overestimates gm by 22 %,
+and the output resistance taken from an intrinsic gain of 5 and the
+capacitance estimates (1 fF per um of drain, 0.5 fF per um of gate) are
+rough. The test allows 30 % and would catch a factor of 2. The hand supply
+current is 20 % low, mostly because the reference diode's gate voltage and
+the mirror's drain voltage are estimates, so the design target of 2.5 mA at
+ff_hot is judged on the sizing bench, which gives 2.39 mA.
 
-Duty cycle after extraction
----------------------------
+Wiring budget
+-------------
 
-The bench ``limiter_core`` drives the gates of the extracted ``ring_mixer``
-from the extracted limiter. The duty cycle is the high time at vdd/2 of each
-drive net, averaged over six LO periods from 20 ns, and the supply current is
-averaged over the same window. Own rows in ``signoff/rx_mixer_ci.toml`` held
-both phases within 47 % to 53 % at tt, ss_hot and ff_cold and in 10 samples,
-and the supply current under 3 mA, until the block was drawn. The locked rows
-``lo_duty_cycle``, ``lo_duty_cycle_mismatch`` and ``lo_drive_current`` now
-hold the same limits at the same corners and samples on the whole extracted
-block, through its bench ``limiter`` (Receiver block, section Benches), so the
-own rows and their 13 runs were dropped from CI. ``limiter_core`` stays in
-``signoff/rx_mixer.toml`` for ``make stage-mc`` and for probing. The table
-below is its last run in CI.
+Every net of the limiter that is not a port has a wiring budget, which
+``okelay.blocks.lo_limiter_fast_sizing.budgets`` gives and the hand
+calculation prints. Every signal net of the chain gets 10 fF, the two bias
+nets ``ref`` and ``vcm`` 50 fF, and the node inside the rest stack 5 fF. The
+budget is set so that the duty cycle still holds at every corner of the full
+form with twice the budget on every net. At ss_cold, the corner with the
+least gain, the limiter toggles with 20 fF on every signal net and stops near
+25 fF in the design study on a working copy, so twice a 10 fF budget keeps
+only that margin. The layout must therefore keep every signal net within
+10 fF of extracted wiring, and the node budget row that comes with the layout
+prints each net's figure against its budget.
 
-.. list-table:: Extracted limiter and extracted ``ring_mixer``, the clean-clone CI run of commit d1d9949 (``signoff run signoff/rx_mixer_ci.toml``), 2026-12-23
+The capacitors live only in the sizing benches. The command
+``okelay.measure.budget`` reads the schematic netlist that signoff gives,
+adds a capacitor from every inner net to VSS at its budget (or a multiple of
+it), and runs the bench's deck on it on one thread. It refuses a netlist in
+which a net has no budget or a budget names a net that the netlist lacks, so
+a new net cannot slip past the budget.
+
+Sizing runs
+-----------
+
+The four sizing benches are in ``signoff/rx_mixer.toml``: ``fast_sizing``
+(budget), ``fast_sizing_twice`` (twice the budget), ``fast_absent`` (budget,
+LO at 0 V) and ``fast_tails`` (budget, operating point). Each drives the
+gates of the schematic ``ring_mixer``, as the limiter bench of the block does,
+with the stimulus, window and step limit of that bench. Run one with, for
+example::
+
+    signoff sim signoff/rx_mixer.toml fast_sizing --schematic
+    signoff sim signoff/rx_mixer.toml fast_sizing --schematic --samples 40
+
+The tables are from those commands at commit 150d01e, 2026-12-23, seven
+corners each, and 40 samples at tt.
+
+.. list-table:: Duty cycle and supply current, ``fast_sizing`` and ``fast_sizing_twice``
    :header-rows: 1
 
-   * - Run
-     - Duty, LOP_D
-     - Duty, LON_D
-     - Supply current
+   * - Corner
+     - LOP_D, budget
+     - LON_D, budget
+     - Current, budget
+     - LOP_D, twice
+     - LON_D, twice
+     - Current, twice
    * - tt
-     - 49.54 %
+     - 49.83 %
+     - 50.16 %
+     - 1.62 mA
+     - 49.75 %
+     - 50.33 %
+     - 1.70 mA
+   * - tt_cold
+     - 49.84 %
+     - 50.13 %
+     - 1.61 mA
      - 49.82 %
-     - 1.98 mA
+     - 50.30 %
+     - 1.69 mA
+   * - tt_hot
+     - 49.87 %
+     - 50.31 %
+     - 1.69 mA
+     - 49.76 %
+     - 50.53 %
+     - 1.79 mA
+   * - ss_cold
+     - 49.95 %
+     - 50.32 %
+     - 1.23 mA
+     - 50.52 %
+     - 52.01 %
+     - 1.29 mA
    * - ss_hot
-     - no toggling (``LOP_D`` never crosses vdd/2)
-     -
-     -
+     - 50.04 %
+     - 50.55 %
+     - 1.26 mA
+     - 49.88 %
+     - 51.30 %
+     - 1.33 mA
    * - ff_cold
-     - 50.64 %
+     - 49.78 %
+     - 50.03 %
+     - 2.14 mA
+     - 49.74 %
      - 50.15 %
-     - 2.51 mA
-   * - 10 samples at tt
-     - 41.73 % to 49.76 %
-     - 47.39 % to 59.36 %
-     - 1.97 mA to 2.00 mA
+     - 2.25 mA
+   * - ff_hot
+     - 49.90 %
+     - 50.39 %
+     - 2.39 mA
+     - 49.79 %
+     - 50.61 %
+     - 2.52 mA
+   * - 40 samples at tt
+     - 48.85 % to 50.44 %
+     - 49.45 % to 50.83 %
+     - 1.59 mA to 1.64 mA
+     -
+     -
+     -
 
-Five of the ten samples lie outside 47 % to 53 % in at least one phase. The
-bench's 10 ps step limit gave the duty cycle at tt within 0.03 % of a 5 ps
-limit and of ``reltol`` 1e-5 with a 2 ps limit (49.538 %, 49.563 % and
-49.560 % for ``LOP_D``), in runs of that netlist on a working copy. One run
-takes about 3.5 minutes on one core.
+The design targets are met. With the budget, both phases lie within 48.5 %
+to 51.5 % at every corner and in every sample (sigma 0.34 % for ``LOP_D`` and
+0.36 % for ``LON_D``). With twice the budget they lie within 47 % to 53 % at
+every corner, ss_cold and tt_cold included. The supply current at ff_hot is
+2.39 mA against the design target of 2.5 mA. ``LON_D`` sits 0.3 to 0.5 point
+above ``LOP_D`` with the budget, from the rest stack and the latch, and 1.5
+points at ss_cold with twice the budget.
 
-The limiter misses the duty rows after extraction, and they stand in
-``signoff/pending``. At ss_hot the chain no longer toggles, and in the samples
-at tt the duty cycle spreads over about ten times the schematic's range. Both
-come from the gain at 1 GHz. The wiring adds 20 fF to 60 fF to every node of
-the chain. Each gain stage then gains about 1.2 at tt and about 1 at ss_hot,
-against 1.6 on the schematic, and the first inverters see about 0.2 V peak to
-peak in place of 0.64 V. A threshold mismatch of a few millivolts between the
-first inverters and their replica then moves the duty cycle by several percent.
-The first extraction showed where the capacitance sits. About a third of it is
-inside the ``diff_pair`` cells, between each drain trunk and the gate trunk
-beside it (4 fF for the 8 um pair) and under the Metal4 source plate (3.8 fF).
-The rest is in the channels and risers between the cells.
-
-.. list-table:: Attempts at the duty cycle after extraction, ``limiter_core`` through ``okelay.measure.duty``
-   :header-rows: 1
-
-   * - Attempt
-     - Change
-     - tt
-     - ss_hot
-     - ff_cold
-   * - 1
-     - first floorplan (19,007 um2): one array for all loads and one for all couplings, long tracks (s1n 50 fF, g4p 61 fF); tails of 150 uA, couplings of 20.8 kohm
-     - does not toggle
-     - does not toggle
-     - toggles
-   * - 2
-     - each stage's loads beside its pair and its coupling right above it, 200 uA tails from one reference, 10.4 kohm couplings, 7.5 um inverter capacitors
-     - does not toggle (0.46 V at the first inverters' outputs)
-     - does not toggle
-     - toggles
-   * - 3
-     - first inverters at 2 um by 6 um, converter pairs between their mirror loads
-     - 49.73 % and 49.59 %, samples 43.8 % to 59.4 %
-     - does not toggle
-     - 50.67 % and 50.15 %
-
-Attempts 1 and 2 were probed on working copies with a deck that records every
-node of the chain, attempt 3 is the design of this text with 10.4 kohm
-couplings, in a ``signoff run signoff/rx_mixer_ci.toml`` of the working copy on
-2026-12-23, read again with ``okelay.measure.duty``. A lumped model of attempt
-2 (the schematic with each net's extracted capacitance to ground) reproduced
-the extracted swings within 10 %, and in it the limiter toggles at ss_hot only
-with less than a third of that capacitance, even with the tails at 250 uA. A
-fourth gain stage on the same capacitance adds nothing, because each stage
-then gains about 1. The next design therefore needs gain stages with less
-capacitance per unit of transconductance (pairs without the full source plate,
-shorter couplings) rather than more of the same stages.
-
-Duty cycle on the schematic
----------------------------
-
-The same bench with ``--schematic`` runs the schematic limiter and the
-schematic ring mixer. It shows what the circuit does without wiring.
-
-.. list-table:: ``signoff sim signoff/rx_mixer.toml limiter_core --schematic`` at commit d1d9949, 2026-12-23
+.. list-table:: LO absent (``fast_absent``) and tails (``fast_tails``)
    :header-rows: 1
 
    * - Corner
-     - Duty, LOP_D
-     - Duty, LON_D
-     - Supply current
+     - Largest distance from the rails
+     - Crossings
+     - Least Vds - Vdsat of the nine tail devices
    * - tt
-     - 50.21 %
-     - 50.22 %
-     - 1.90 mA
+     - 0.0001 %
+     - 0
+     - 216 mV
    * - tt_cold
-     - 50.25 %
-     - 50.25 %
-     - 1.85 mA
+     - 0.00001 %
+     - 0
+     - 220 mV
    * - tt_hot
-     - 50.50 %
-     - 50.51 %
-     - 2.00 mA
+     - 0.0003 %
+     - 0
+     - 201 mV
    * - ss_cold
-     - 50.64 %
-     - 50.64 %
-     - 1.35 mA
+     - 0.00006 %
+     - 0
+     - 122 mV
    * - ss_hot
-     - 50.44 %
-     - 50.46 %
-     - 1.49 mA
+     - 0.00009 %
+     - 0
+     - 105 mV
    * - ff_cold
-     - 49.91 %
-     - 49.92 %
-     - 2.48 mA
+     - 0.0003 %
+     - 0
+     - 322 mV
    * - ff_hot
-     - 50.47 %
-     - 50.48 %
-     - 2.71 mA
+     - 0.0013 %
+     - 0
+     - 294 mV
+   * - 40 samples at tt
+     - 0.0002 % at most
+     - 0
+     -
 
-Over 40 samples of mismatch at tt, both phases lie between 49.34 % and
-51.33 % with a sigma of 0.38 %, and the supply current between 1.88 mA and
-1.91 mA, in the same run. The first design spanned 46.64 % to 52.52 % with a
-sigma of 1.2 % in the same bench at commit b6fdaed, one sample below 47 %.
+The specification's samples are drawn at tt only. To see whether the rest
+state holds away from it, the same run drew 10 samples at each of the other
+six corners (``--corner ss_cold --samples 10`` and so on). Every one of those
+60 samples rested on opposite rails within 0.002 % with no crossing.
 
-``make stage-mc`` runs the schematic in 40 samples with mismatch drawn in one
-group of stages only, through netlists in which every other device has
-``mm_ok=0``. At commit 58ccb6b, the design before the layout, the gain stages
-contributed 0.01 % of sigma and the first inverters with their replica and
-cross-coupled pair 0.55 %, the most of any group. In the first design the gain
-stages alone gave 1.19 %, twice what the input pair's offset explains, because
-the DC gain of the chain (about 100) amplified each stage's offset more than
-the gain at 1 GHz (about 30) amplified the sine. The coupling capacitors take
-that term out.
+Stages in Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~
 
-LO absent
----------
+``make stage-mc`` runs ``fast_sizing`` in 40 samples at tt once for each
+group of stages, with mismatch drawn in that group only: every other device
+gets ``mm_ok=0`` (``okelay.blocks.lo_limiter_fast.mismatch_only``). The groups
+are those of ``GROUPS`` in the same module.
 
-With the LO absent the limiter must hold one static state. The bench
-``lo_absent`` holds both LO sources at 0 V from the operating point, runs
-40 ns and judges the window from 20 ns to 40 ns: each drive net must stay
-within 10 % of its rail, the two on opposite rails, with no crossing of
-vdd/2. A limiter that oscillates, or a loop that parks both nets at mid-rail,
-fails. Own rows in ``signoff/rx_mixer_ci.toml`` and ``signoff/rx_mixer.toml``
-hold it at every corner and in every sample.
-
-After extraction (the clean-clone CI run of commit d1d9949), the drive nets
-lie within 0.89 % of their rails at tt and 1.47 % at ff_cold, and within 0.92 %
-in all 10 samples at tt, with no crossing. At ss_hot they are still 86.5 % of
-vdd away from their rails in the window and cross once: the chain with its
-wiring resolves its rest state too slowly there, as it fails to toggle with the
-LO. The rest state is marginal at tt as well. The clean-clone run of commit
-0a66675, with the same design, gave the same figures at the three corners
-(86.1 % at ss_hot) but put sample 10 98.2 % from its rails with two crossings,
-because Magic's extraction of one GDS differs from run to run and the samples
-then start from slightly different netlists. All four rows stand in
-``signoff/pending``.
-
-On the schematic of the previous design (``signoff sim signoff/rx_mixer.toml
-lo_absent``, seven corners and 40 samples, netlist of commit 58ccb6b), the
-state was not the same everywhere: ``LOP_D`` rested high at five corners and
-``LON_D`` at ss_cold and ff_hot, and the samples divided between the two.
-Without mismatch the chain rests at its switching thresholds at the operating
-point, and the solver's residue tips it within a few nanoseconds. The rows do
-not tell this apart from a state that an asymmetry of the circuit sets, and in
-silicon noise takes the residue's place.
-
-Tails
------
-
-``tests/test_lo_limiter_headroom.py`` solves the operating point at the seven
-corners of the full form and requires Vds - Vdsat of at least 50 mV, with the
-model's own Vdsat, for every device of every tail.
-
-.. list-table:: Least Vds - Vdsat over the 40 tail devices, ``tests/test_lo_limiter_headroom.py`` at commit d1d9949
+.. list-table:: Duty sigma by group, ``make stage-mc`` on the netlist of commit 150d01e
    :header-rows: 1
 
-   * - Corner
-     - Margin
-     - Device
-   * - tt
-     - 149 mV
-     - converter tail, output unit
-   * - tt_cold
-     - 158 mV
-     - converter tail, output unit
-   * - tt_hot
-     - 124 mV
-     - first stage tail, input unit
-   * - ss_cold
-     - 70 mV
-     - converter tail, output unit
-   * - ss_hot
-     - 51 mV
-     - converter tail, output unit
-   * - ff_cold
-     - 223 mV
-     - first stage tail, input unit
-   * - ff_hot
-     - 95 mV
-     - first stage tail, input unit
+   * - Group
+     - Devices
+     - Sigma, LOP_D
+     - Sigma, LON_D
+   * - input
+     - stage 1 pair, its loads, the input bias
+     - 0.018 %
+     - 0.018 %
+   * - gain
+     - stages 2 and 3, their loads, couplings and bias
+     - 0.066 %
+     - 0.067 %
+   * - inverters
+     - couplings into the inverters, self-biased inverters and their feedback
+     - 0.164 %
+     - 0.162 %
+   * - decision
+     - decision inverters, latch, rest stack
+     - 0.261 %
+     - 0.296 %
+   * - drivers
+     - pre-drivers, drivers, row dummies
+     - 0.121 %
+     - 0.115 %
+   * - bias
+     - tails, reference, divider
+     - 0.014 %
+     - 0.013 %
 
-The mirror's own row (``tail_headroom`` in ``signoff/primitives.toml``) holds
-the extracted tail's output at 0.2 V with 68 uA in. In the clean-clone CI run of commit d1d9949 its ratio is 5.6 % (ff_hot) to 12.7 % (ss_cold) off, against a limit of 1 %. The output
-devices then sit 70 to 80 mV above saturation while the input devices sit at
-their gate voltage. The row stands open in ``signoff/pending``.
+Their sum in quadrature, 0.34 % for ``LOP_D``, is the sigma of the whole run.
+The couplings keep the pairs out of the duty cycle, as designed, and the
+decision with its latch contributes most. The kit draws mismatch once a
+device instance, so each gain pair side counts as two units here, and the
+extracted layout will draw it once a finger.
 
-Faults and the first design
----------------------------
+Output PMOS fault
+-----------------
 
-The mis-sized output PMOS of ``tests/faults/output_pmos.patch`` (the buffer
-that drives ``LOP_D`` at a quarter of its PMOS width), run in a patched copy
-of commit 58ccb6b with ``signoff/rx_mixer_ci.toml``, moved the duty cycle of
-``LOP_D`` of the schematic limiter to 42.9 % at tt, 38.7 % at ss_hot and
-45.3 % at ff_cold. No correction hides it. The patch was written against the
-netlist-only limiter and no longer applies to the mirrored drivers, and it is
-listed in ``signoff/pending`` until it is drawn again with its ``[[fault]]``
-entry.
+``tests/faults/output_pmos.patch`` puts the PMOS of the driver of ``LOP_D`` at
+a quarter of its width (3.25 um in 2 fingers). Applied to a copy of commit
+150d01e and run with ``fast_sizing``, it moved the duty cycle of ``LOP_D`` to
+44.82 % at tt (from 49.83 %), 42.66 % at ss_hot (from 50.04 %) and 46.35 % at
+ff_cold (from 49.78 %). ``LON_D`` stayed within 0.03 point. The limiter has no
+correction loop to hide it, so the ``lo_duty_cycle`` row will catch it once
+the block holds this limiter and the patch gets its ``[[fault]]`` entry.
 
-The first design also tried a duty-cycle correction loop on a working copy
-(each phase averaged through 20 kohm and 0.6 pF, steering stage 1 with a 4 um
-pair on 150 uA). It brought both phases to 50.00 % with the LO, but without
-the LO it oscillated near 310 MHz, because it wrapped DC negative feedback
-around two latches, and its loop gain rose by the chain's small-signal gain.
-The coupled chain needs no loop.
+What remains
+------------
+
+The limiter is not drawn yet, so it has no DRC, LVS or extraction, and its
+node budget row does not exist. ``signoff/pending`` holds it under
+``okelay:lo_limiter_fast_layout``. The layout has to keep every signal net
+within its 10 fF, which a layout in signal order with shared rings is meant to
+allow.
+
+First design
+------------
+
+The first limiter, ``lo_limiter``, is the one that the block holds today.
+Three resistively loaded pairs of 0.35 um with 200 uA tails fed two
+mirror-loaded converters, each coupled into a CMOS inverter held at its
+threshold by a replica, followed by cross-coupled pairs and two buffers a
+phase. Every stage was AC-coupled, and every primitive sat in its own tap
+ring, placed in six rows and routed in channels (282 MOS fingers, 58 rppd,
+8 cap_cmim).
+
+On the schematic it met every duty row: 49.91 % to 50.64 % over the seven
+corners and 49.34 % to 51.33 % (sigma 0.38 %) over 40 samples at tt, at 1.35
+to 2.71 mA (``limiter_core``, commit d1d9949). After extraction it did not.
+In the clean-clone CI run of commit d1d9949 the extracted limiter driving the
+extracted ring mixer (``limiter_core``) gave 49.54 % and 49.82 % at tt and
+50.64 % and 50.15 % at ff_cold, did not toggle at ss_hot, and spread from
+41.7 % to 59.4 % over 10 samples at tt. The block's own bench ``limiter``,
+run with ``signoff sim`` on a working copy of commit 850eac4 (Receiver block,
+section Figures so far), gave 49.43 % and 49.18 % at tt, 51.36 % and 50.57 %
+at ff_cold, no toggling at ss_hot and 33.7 % to 65.1 % over its 10 samples.
+The two spreads differ because each bench draws its samples on a different
+extracted netlist (the separate cells, or the whole block), and mismatch
+falls on the devices in the order of each netlist.
+
+The layout added 20 fF to 60 fF to every node, a third of it inside the
+``diff_pair`` cells (4 fF between each drain trunk and the gate trunk, 3.8 fF
+under the source plate) and the rest in the channels. Each 0.35 um stage then
+gained about 1 at 1 GHz at ss_hot. The limiter took 20,369 um2 (132.9 um by
+153.3 um) against the 20,000 um2 that the specification allows the whole
+block, and its extracted netlist held 4,340 resistors, 3,196 of them on
+``VSS`` across the rings of every primitive, so the block simulated at 258 s
+per 20 ns on one core. The second design removes both causes: short gain
+pairs whose gain per femtofarad is highest, and a wiring budget on every node
+that the layout must keep. The first design also tried a duty-cycle
+correction loop, which oscillated near 310 MHz with the LO absent.

@@ -212,7 +212,7 @@ printed ``lo_if_db``, the differential LO at the limiter inputs over the
 differential IF component at 1 GHz, over the ten LO periods from 20 ns to
 30 ns. This is the quantity of the isolation row, measured here before the
 block exists. The bench now runs the extracted limiter and prints only the duty
-cycle and supply current (LO limiter, section Duty cycle after extraction),
+cycle and supply current (LO limiter, section First design),
 and the isolation bench of the block takes over the leakage. The bench's settings (5 ps steps, default tolerances) gave
 83.302 dB at tt, and ``reltol`` 1e-5 with 2 ps steps gave 83.317 dB on a copy
 at the same commit.

@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. At this stage the ring mixer with its RC load is drawn and signed off, with every primitive at two sizes. The LO limiter is drawn, DRC- and LVS-clean and extracted, but after extraction it does not toggle at ss_hot and its duty cycle spreads too far in the samples at tt, so its own rows stand open, as the LO limiter guide in `doc/` describes. The top cell stands open in `signoff/pending`.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. The ring mixer with its RC load and every primitive at two sizes are drawn, DRC- and LVS-clean, and meet their own rows, except the row of the first limiter's tail mirror at its lowest drain voltage. The first LO limiter is drawn and extracted, but after extraction it does not toggle at ss_hot and its duty cycle spreads too far in the samples at tt, so the block's duty and LO-absent rows stand open in `signoff/pending`. A second limiter, `lo_limiter_fast`, meets its sizing targets on the schematic with a wiring budget on every net, and it replaces the first once it is drawn. Nothing is signed off yet, because every configuration still ends in SIGNOFF OPEN.
 
 ## Setting up
 
@@ -58,7 +58,7 @@ The limits files are copies of the locked specification and are never edited her
 | `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
 | `lo_limiter_fast` | the second LO limiter, on the schematic only: three resistively loaded 0.13 um pairs coupled through cap_cmim, a self-biased inverter, a decision, a pre-driver and a driver inverter in each phase, a latch between the decisions and a rest-state stack (70 MOS fingers) | rx_mixer (sizing benches) |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's layout and its figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the second limiter's design and sizing runs with the first limiter's figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
 
 ## Using the library from Python
 
