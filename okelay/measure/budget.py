@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from okelay.measure import MeasureError, duty, lo_absent
+from okelay.measure import MeasureError, command, duty, lo_absent
 
 CELL = "lo_limiter_fast"
 DEVICE_TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 2, "cap_cmim": 2}
@@ -171,17 +171,13 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     from okelay.blocks import lo_limiter_fast_sizing as sizing
-    try:
-        folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+    def run(path):
         vdd = duty.supply_from_environment()
-        simulate(Path(args.deck), folder, args.scale, sizing.budgets())
-        lines = list(figures(args.kind, folder, vdd))
-    except MeasureError as error:
-        print(f"budget: {error}", file=sys.stderr)
-        return 1
-    for key, value in lines:
-        print(f"{key} = {value}")
-    return 0
+        simulate(Path(args.deck), Path(path), args.scale, sizing.budgets())
+        yield from figures(args.kind, Path(path), vdd)
+
+    return command("budget", [os.environ.get("SIGNOFF_DIR") or "."], run)
 
 
 if __name__ == "__main__":
