@@ -431,9 +431,11 @@ The layout added 20 fF to 60 fF to every node, a third of it inside the
 under the source plate) and the rest in the channels. Each 0.35 um stage then
 gained about 1 at 1 GHz at ss_hot. The limiter took 20,369 um2 (132.9 um by
 153.3 um) against the 20,000 um2 that the specification allows the whole
-block, and its extracted netlist held 4,340 resistors, 3,196 of them on
-``VSS`` across the rings of every primitive, so the block simulated at 258 s
-per 20 ns on one core. The second design removes both causes: short gain
+block. Its extracted netlist held 4,340 resistors, 3,196 of them on ``VSS``
+across the rings of every primitive, in the extraction of the Receiver block
+guide's section Simulation time (4,338 in the extraction made when the layout
+was drawn, because Magic's extraction of one GDS differs from run to run),
+and the block simulated at 258 s per 20 ns on one core. The second design removes both causes: short gain
 pairs whose gain per femtofarad is highest, and a wiring budget on every node
 that the layout must keep. The first design also tried a duty-cycle
 correction loop, which oscillated near 310 MHz with the LO absent.

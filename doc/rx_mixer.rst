@@ -4,8 +4,11 @@ Receiver block
 ``rx_mixer`` is the first block: the LO limiter squares a small LO sine into
 the complementary drive ``LOP_D`` and ``LON_D``, and the ring mixer commutates
 the RF input into its RC load with it. The top cell holds ``lo_limiter`` and
-``ring_mixer`` as they are signed off on their own, and the wiring between
-them.
+``ring_mixer`` as they are built and checked on their own (DRC, LVS and
+extraction), and the wiring between them. Neither is signed off: the first
+limiter misses its duty and LO-absent rows after extraction (LO limiter,
+section First design), and the second limiter, which will replace it, exists
+on the schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +146,18 @@ capacitance-only netlist is not a stand-in for it: at tt the ``limiter`` bench
 gave 50.05 % and 49.66 % of duty and 2.11 mA on it against 49.43 %, 49.18 %
 and 1.91 mA with resistance, a tenth of the current apart.
 
-One level of ``conversion`` (340 ns) with 5 ps steps took 76 minutes on the
+With 5 ps steps, one level of ``conversion`` (340 ns) took 76 minutes on the
 netlist with resistance and 13.5 and 14.0 minutes for the two levels without
-it; from the 20 ns pieces, one ``isolation`` run (110 ns) takes about 24
-minutes with resistance and 4 minutes without. The short form judges conversion at
-three corners with two levels each and isolation in ten samples, 6 x 73 plus
-10 x 24 minutes, about 680 core-minutes, against the 120 core-minutes of CI's
-hour on two cores, before the faults that must be caught by those rows. Even
-the capacitance-only netlist needs about 125 core-minutes for those two rows.
+it. From the 20 ns pieces, one ``isolation`` run (110 ns) takes about 24
+minutes with resistance and 4 minutes without. The short form judges
+conversion at three corners with two levels each and isolation in ten
+samples, so at 5 ps steps it needs 6 x 73 plus 10 x 24 minutes, about 680
+core-minutes, against the 120 core-minutes of CI's hour on two cores, before
+the faults that must be caught by those rows. Even the capacitance-only
+netlist needs about 125 core-minutes for those two rows. The deck now uses
+2 ps steps (below), which made the lower level 2.8 times as long on the
+capacitance-only netlist, so these figures are the least that the short form
+would need.
 
 Steps of 5 ps are not exact enough for the intercept. On the
 capacitance-only netlist at tt, the conversion deck with 5 ps steps and with
@@ -194,37 +201,50 @@ decide; until then the rows stay open.
 Figures so far
 --------------
 
-.. list-table:: ``signoff sim`` of a working copy of commit 850eac4, 2026-12-23
+Each row names the ``signoff sim`` run that made it, all on 2026-12-23. The
+runs on working copies used the sources of the commit named with the benches
+of this guide.
+
+.. list-table::
    :header-rows: 1
 
    * - Bench, netlist
      - Run
      - Figures
+     - Source
    * - ``limiter``, with resistance
      - tt
      - 49.43 % and 49.18 %, 1.91 mA
+     - working copy of 850eac4
    * -
      - ss_hot
      - no toggling (``LOP_D`` never crosses vdd/2), so no value
+     - working copy of 850eac4
    * -
      - ff_cold
      - 51.36 % and 50.57 %, 2.42 mA
+     - working copy of 850eac4
    * -
      - 10 samples at tt
      - 33.7 % to 65.1 % (9 of 10 outside 47 % to 53 %), 1.90 mA to 1.96 mA
+     - working copy of 850eac4
    * - ``conversion``, capacitance only, 2 ps steps
      - tt
      - gain -2.57 dB against the pins (-4.28 dB against the EMF); IIP3
        +20.62 dBm from -20.30 dBm and +23.39 dBm from -10.30 dBm; slope 2.45
-   * - ``conversion``, with resistance, 5 ps steps, lower level only
+     - working copy of d40aa49
+   * - ``conversion``, with resistance, 5 ps steps
      - tt
      - gain -2.59 dB against the pins (-4.20 dB against the EMF) at
-       -20.20 dBm; IM3 68.7 dB below the IF tones, so an intercept of
-       +14.1 dBm from that level, 7 dB below the capacitance-only netlist's.
-       The higher level had not finished when this was written
+       -20.20 dBm; IIP3 +14.14 dBm from -20.20 dBm and +19.04 dBm from
+       -10.20 dBm; slope 2.02. The 5 ps steps moved the intercept by 0.55 dB
+       on the capacitance-only netlist (section Simulation time), so these
+       intercepts carry that uncertainty at least
+     - working copy of 850eac4
    * - ``isolation``, capacitance only
      - 10 samples at tt
      - 57.5 dB to 75.3 dB; drift of the RF pins at most 8.3 nV
+     - working copy of 850eac4
 
 The first conversion runs began 0.42 ps after 40 ns, because the deck then
 recorded from 40 ns; their figures were read with one point added at 40 ns by

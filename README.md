@@ -65,16 +65,22 @@ Every cell with a layout is DRC-clean in the kit's deck, matches its schematic i
 Each primitive is a module in `okelay/primitives/` with a frozen parameter class, a `layout(name, params)` that returns an `okelay.layout.grid.Cell`, and a `netlist(name, params)` that returns the SPICE subcircuit of the same drawing. Every length is an integer in nm on the 5 nm grid, and every count an integer. A parameter set that the generator cannot draw, or that the kit's PCells would draw broken, is refused with a `LayoutError` (a `TypeError` for a wrong type) when the object is made, and the message names the parameter and the rule.
 
 ```
+import os
+
 from okelay.layout import gds
 from okelay.primitives import diff_pair
 
 params = diff_pair.DiffPairParams(width=16000, length=350, fingers=16, kind="pmos")
 cell = diff_pair.layout("my_pair", params)
+os.makedirs("build/gds", exist_ok=True)
+os.makedirs("build/spice", exist_ok=True)
 gds.write(cell, "build/gds/my_pair.gds")
 with open("build/spice/my_pair.spice", "w") as handle:
     handle.write(diff_pair.netlist("my_pair", params))
 print(params.required_dummies())
 ```
+
+The example runs in any folder with the environment that `.ci/install` makes (`.venv/bin/python`), and prints the dummies that the pair requires.
 
 | Module | Parameter class | Ports |
 | --- | --- | --- |
@@ -83,8 +89,22 @@ print(params.required_dummies())
 | `cascode_mirror` | `CascodeMirrorParams` (ratio, unit sizes, `cascode=False` for one device a unit) | IIN IOUT VSS |
 | `rppd_array` | `ResistorArrayParams` (units, width, length, dummies) | A1 B1 ... VSS |
 | `cmim_array` | `CapArrayParams` (units, width, length, `interleaved`) | T1 ... B |
+| `guard_ring` | `GuardRingParams` (inner box width and height, ptap and ntap ring widths) | D G S of the probe device, VSS, VDD |
 
-To judge your own cell, add it to `CELLS` in `okelay/build.py` so that `make build` writes its GDS and SPICE, list it in a signoff configuration (as `signoff/primitives.toml` lists the primitives), and run `signoff run` on that configuration from the project's root. `signoff run` compares the project's copy of the specification with the locked one, so the locked specification must sit beside the checkout as `../shared`. `make check` exits 0 on a `SIGNOFF OPEN` result, whose failures all stand in `signoff/pending`, and only `SIGNOFF PASS` is signed off.
+In an interleaved capacitor array of n units, T1 to Tn/2 run along the upper row from the left and the rest along the lower row. `cmim_array.interleave(params)` gives the side of each pin: side A holds the right half of the upper row and the left half of the lower row, side B the rest, so both sides share the array's centre. In `ring_mixer` side A is `IFP` and side B is `IFN`.
+
+To check a cell of your own, write its GDS and SPICE (or add it to `CELLS` in `okelay/build.py` so that `make build` writes them), then list it in a configuration of your own that includes a limits file for its kind and kit, for example `signoff/my_cells.toml`:
+
+```
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = ["my_pair"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/spice/{cell}.spice"
+```
+
+`signoff run signoff/my_cells.toml --only drc,lvs` then runs the kit's DRC deck and LVS with sizes on it in a few seconds and ends in SIGNOFF PARTIAL. A whole `signoff run` also compares the project's copy of the specification with the locked one, so the locked specification must sit beside the checkout as `../shared`. `make check` exits 0 on a `SIGNOFF OPEN` result, whose failures all stand in `signoff/pending`, and only `SIGNOFF PASS` is signed off.
 
 ## Layout flow
 
@@ -135,7 +155,7 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | Fault | Must fail |
 | --- | --- |
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
-| `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block and its isolation bench exist |
+| `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block's isolation bench runs in CI |
 | `output_pmos.patch`: the PMOS of the second limiter's driver of `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block holds the second limiter |
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 | `if_short.patch`: a TopMetal1 strap joins the upper `IFN` and `IFP` bars of the IF load | `lvs:ring_mixer` |
