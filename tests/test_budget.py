@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import kitsim
+from okelay.blocks import lo_limiter_fast, lo_limiter_fast_sizing, ring_mixer
 from okelay.measure import MeasureError, budget
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -120,3 +122,36 @@ def test_the_command_fails_without_its_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert budget.main(["benches/fast_sizing.sp", "duty"]) == 1
     assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().err
+
+
+def test_tail_bench_against_a_second_simulation(tmp_path, monkeypatch):
+    # run the fast_tails deck through the command's own path at tt
+    kit = kitsim.kit_ngspice()
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt\n.lib {kit}/models/cornerRES.lib res_typ\n"
+                      f".lib {kit}/models/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(lo_limiter_fast.netlist("lo_limiter_fast")
+                     + ring_mixer.netlist("ring_mixer", ring_mixer.DEFAULT))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    deck = Path(__file__).resolve().parent.parent / "benches" / "fast_tails.sp"
+    budget.simulate(deck, tmp_path, 1.0, lo_limiter_fast_sizing.budgets())
+    margins = budget.tail_margins(tmp_path / "tails.txt")
+
+    # the drain of tail 1 and the model's Vdsat, read apart in a plain operating point
+    second = tmp_path / "second"
+    second.mkdir()
+    text = (budget.compose(deck.read_text(), header, tmp_path / "budget_cells.spice")
+            .split(".control")[0]
+            + ".control\nop\nprint v(xlim.t1) v(xlim.vcm) @n.xlim.xt1_0.nsg13_lv_nmos[vdss] > op.txt\n.endc\n.end\n")
+    out = kitsim.run(second, text.replace(str(kit), "$KIT"), "op.txt")
+    drain = kitsim.value(out, "v(xlim.t1)")
+    common = kitsim.value(out, "v(xlim.vcm)")
+    saturation = kitsim.value(out, "@n.xlim.xt1_0.nsg13_lv_nmos[vdss]")
+    print(f"tail 1: drain {drain:.4f} V, Vdsat {saturation:.4f} V, bench margin {margins['xt1_0'] * 1e3:.1f} mV")
+    assert margins["xt1_0"] == pytest.approx(drain - saturation, abs=1e-4)
+
+    # the drain sits one pair gate voltage below the common mode
+    assert 0.3 < common - drain < 0.8
+    assert 0.05 < saturation < 0.3
