@@ -100,7 +100,7 @@ def test_refused(fields, pattern):
     print(f"refused {fields}")
 
 
-@pytest.mark.parametrize("fields", [{"ntap_width": 1100}, {"ptap_width": 300}, {"width": 10005}])
+@pytest.mark.parametrize("fields", [{"ntap_width": 1100}, {"ptap_width": 340}, {"width": 10005}])
 def test_accepted_at_the_limit(fields):
     params = GuardRingParams(**fields)
     print(f"accepted {params}")

@@ -29,6 +29,14 @@ RING_CLEARANCE = 1000
 RING_WIDTH = 780
 PIN_HEIGHT = 500       # gate bar of the single row, tall enough for the IIN pin
 
+# Ratio and current range. At 125 C one default unit leaks some 44 nA, and
+# the whole LO drive may draw at most 3 mA (lo_drive_current).
+RATIO_MOST = 32
+CURRENT_LEAST = 1e-6   # A
+CURRENT_MOST = 3e-3    # A
+UNIT_REASON = (f"the most that one unit, one PCell of the kit's largest MOS, holds"
+               f" ({checks.GATES_MOST} fingers of {checks.FINGER_MOST // 1000} um, nmos_maxNG and nmos_maxW)")
+
 
 @dataclass(frozen=True)
 class CascodeMirrorParams:
@@ -51,14 +59,31 @@ class CascodeMirrorParams:
     def __post_init__(self):
         for name in ("ratio", "input_units", "fingers", "cascode_fingers", "dummies"):
             checks.integer(name, getattr(self, name))
-        for name in ("width", "cascode_width", "bias_resistor_width", "bias_resistor_length"):
+        for name in ("width", "cascode_width"):
             checks.length(name, getattr(self, name))
+            checks.most(name, getattr(self, name), checks.GATES_MOST * checks.FINGER_MOST, UNIT_REASON)
         for name in ("length", "cascode_length"):
-            checks.length(name, getattr(self, name), checks.GATE_PITCH, checks.GATE_REASON)
+            checks.gate(name, getattr(self, name))
+        for name in ("bias_resistor_width", "bias_resistor_length"):
+            checks.resistor(name, getattr(self, name))
         checks.positive("input_current", self.input_current, "A")
+        if not CURRENT_LEAST <= self.input_current <= CURRENT_MOST:
+            raise LayoutError(
+                f"input_current = {self.input_current!r} A is outside {CURRENT_LEAST * 1e6:g} uA to"
+                f" {CURRENT_MOST * 1e3:g} mA (it is given in A, so 50 uA is 50e-6). Under"
+                f" {CURRENT_LEAST * 1e6:g} uA the devices' leakage at 125 C is no longer small beside it, and over"
+                f" {CURRENT_MOST * 1e3:g} mA it is more than the whole LO drive may draw (lo_drive_current)")
         checks.flag("cascode", self.cascode)
         if self.ratio < 1:
             raise LayoutError(f"ratio = {self.ratio} is not a whole number of at least 1")
+        checks.most("ratio", self.ratio, RATIO_MOST,
+                    "the largest ratio the mirror is drawn for, because every output unit takes a column of its row",
+                    unit="")
+        if self.ratio * self.input_current > CURRENT_MOST:
+            raise LayoutError(
+                f"ratio = {self.ratio} with input_current = {self.input_current!r} A gives"
+                f" {self.ratio * self.input_current * 1e3:g} mA out, more than the {CURRENT_MOST * 1e3:g} mA"
+                " that the whole LO drive may draw (lo_drive_current)")
         if self.input_units < 1 or self.ratio * self.input_units % 2:
             raise LayoutError(
                 f"ratio = {self.ratio} and input_units = {self.input_units} give"
@@ -69,10 +94,20 @@ class CascodeMirrorParams:
                 raise LayoutError(
                     f"{name} = {fingers}: a unit needs an even finger count so that"
                     " both outer strips belong to the same net")
+            checks.most(name, fingers, checks.GATES_MOST,
+                        "the largest finger count of one kit MOS (nmos_maxNG)", unit="")
         if self.dummies < 1:
             raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy unit at each end")
         for size in self.sizes():
-            checks.finger(*size)
+            checks.mos_finger(*size)
+        columns = self.output_units + self.input_units + 2 * self.dummies
+        unit = self.width * self.length
+        if self.cascode:
+            unit += self.cascode_width * self.cascode_length
+        resistor = self.bias_resistor_width * self.bias_resistor_length if self.cascode else 0
+        checks.fits(f"ratio = {self.ratio}, input_units = {self.input_units} and dummies = {self.dummies}"
+                    f" give {columns} columns of units, which with their sizes have a device area of",
+                    columns * unit + resistor)
         pcells.check_mos(self.unit_params())
         pcells.check_mos(self.cascode_params())
         pcells.check_resistor(self.resistor_params())

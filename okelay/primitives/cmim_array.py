@@ -48,9 +48,13 @@ class CapArrayParams:
                     f" of {rule('MIM.a') / 1e3:g} um")
             if value % GRID:
                 raise LayoutError(f"unit {name} {value} nm is off the {GRID} nm grid")
+            checks.most(name, value, checks.CMIM_MOST, "the longest side of the kit's cmim (cmim_maxLW)")
         area = self.width * self.length / 1e6
         if not MIM_MIN_AREA <= area <= MIM_MAX_AREA:
             raise LayoutError(f"unit area {area:g} um2 is outside {MIM_MIN_AREA:g} to {MIM_MAX_AREA:g} um2 (MIM.f, MIM.g)")
+        count = self.columns * self.rows
+        checks.fits(f"width = {self.width} nm and length = {self.length} nm give {count} units"
+                    " (dummies included) a MIM area of", count * self.width * self.length)
         unit_shapes(self)
 
     @property

@@ -8,7 +8,7 @@ from ..tech import pcells
 from ..tech.rules import GRID, rule
 from . import checks
 from .mos import gate_strap, strips as unit_strips
-from .rings import ptap_ring
+from .rings import contact_gap, ptap_ring
 
 UNITS = 4   # per side
 
@@ -59,7 +59,10 @@ class DiffPairParams:
         checks.integer("fingers", self.fingers)
         checks.integer("dummies", self.dummies)
         checks.length("width", self.width)
-        checks.length("length", self.length, checks.GATE_PITCH, checks.GATE_REASON)
+        checks.gate("length", self.length)
+        checks.most("width", self.width, UNITS * checks.GATES_MOST * checks.FINGER_MOST,
+                    f"the most that {UNITS} units of the kit's largest MOS hold"
+                    f" ({checks.GATES_MOST} fingers of {checks.FINGER_MOST // 1000} um, nmos_maxNG and nmos_maxW)")
         if not isinstance(self.kind, str):
             raise checks.ParameterTypeError(f"kind = {self.kind!r} is of type {type(self.kind).__name__}, not a string")
         if self.kind not in KINDS:
@@ -68,9 +71,15 @@ class DiffPairParams:
             raise LayoutError(
                 f"fingers = {self.fingers} per side do not split into {UNITS} units of an even finger count"
                 " (two or more), which the mirrored row needs")
-        checks.finger("width", self.width, "fingers", self.fingers)
+        checks.most("fingers", self.fingers, UNITS * checks.GATES_MOST,
+                    f"{UNITS} units of the kit's largest finger count (nmos_maxNG = {checks.GATES_MOST})",
+                    unit="per side")
+        checks.mos_finger("width", self.width, "fingers", self.fingers)
         if self.dummies < 1:
             raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy column at each end")
+        count = len(ORDER) + 2 * self.dummies
+        checks.fits(f"width = {self.width} nm and length = {self.length} nm give {count} units"
+                    " (dummies included) a gate area of", count * self.width // UNITS * self.length)
         pcells.check_mos(self.unit_params())
         low, _ = buses(self.finger_width)
         if low[1] - low[0] < VIA1_BOX:
@@ -217,6 +226,19 @@ class _Image:
         return left, self.twice_x - left
 
 
+def _ntap_room(width, side):
+    """Clearance to add above and below the row so that the ntap ring's corner contacts keep Cnt.b.
+
+    The ntap1 PCell centres its contacts along each side strip, and at some
+    side lengths the end contacts come too close to those of the strips across
+    the corners. Growing the ring by a grid step or two at both ends moves
+    them apart and keeps it symmetric about the row."""
+    extra = 0
+    while contact_gap("ntap1", NTAP_RING, (width + 2 * NTAP_RING, side + 2 * extra)) < rule("Cnt.b"):
+        extra += GRID
+    return extra
+
+
 def _ntap_ring(cell, inner, body):
     """Draw a closed ntap ring of kit ntap1 strips in one NWell around an inner box."""
     width = NTAP_RING
@@ -287,7 +309,10 @@ def layout(name, params):
     # Ring the row with taps, symmetric about the row's centre
     (_, _), (_, top) = cell.bbox()
     top += RING_CLEARANCE
-    inner = ((origins[0] - RING_CLEARANCE, height - top), (origins[-1] + unit_width + RING_CLEARANCE, top))
+    left, right = origins[0] - RING_CLEARANCE, origins[-1] + unit_width + RING_CLEARANCE
+    if params.kind == "pmos":
+        top += _ntap_room(right - left, 2 * top - height)
+    inner = ((left, height - top), (right, top))
     if params.kind == "nmos":
         ring, width = ptap_ring(cell, inner, PTAP_RING), PTAP_RING
     else:

@@ -6,10 +6,10 @@ from ..layout.grid import Cell, LayoutError
 from ..rules.needs import Needs
 from ..tech import pcells
 from ..tech.layers import gds_layer
-from ..tech.rules import rule
+from ..tech.rules import GRID, rule
 from . import checks
 from .mos import gate_strap, strips
-from .rings import PTAP_INSET, ptap_ring, ring_metal
+from .rings import PTAP_INSET, contact_gap, ptap_ring, ring_metal
 
 PORTS = ["D", "G", "S", "VSS", "VDD"]
 
@@ -22,6 +22,7 @@ WELL_OVER = 240      # NWell beyond the ntap Activ, as the ntap1 PCell draws it
 METAL_INSET = 80     # ntap1 Metal1 inside its Activ
 PIN = 1000
 GATE_PAD = 70
+STRAP = 610          # probe's gate strap above its Activ
 
 
 @dataclass(frozen=True)
@@ -41,11 +42,34 @@ class GuardRingParams:
             checks.length(name, getattr(self, name))
         if self.ptap_width < 2 * rule("Cnt.c") + rule("Cnt.a"):
             raise LayoutError(f"ptap_width = {self.ptap_width} nm holds no contact (Cnt.a, Cnt.c)")
+        metal = self.ptap_width - 2 * PTAP_INSET
+        if metal < rule("M1.a"):
+            raise LayoutError(
+                f"ptap_width = {self.ptap_width} nm leaves {metal} nm of Metal1 inside the ring's {PTAP_INSET} nm"
+                f" insets, under M1.a ({rule('M1.a')} nm), so the least is {2 * PTAP_INSET + rule('M1.a')} nm")
         if self.ntap_width < rule("NBL.a"):
             raise LayoutError(f"ntap_width = {self.ntap_width} nm is under NBL.a ({rule('NBL.a')} nm)")
+        outer = (self.width + 2 * self.margin(), self.height + 2 * self.margin())
+        checks.fits(f"width = {self.width} nm, height = {self.height} nm, ptap_width = {self.ptap_width} nm and"
+                    f" ntap_width = {self.ntap_width} nm give a ring of {outer[0] / 1e3:g} by {outer[1] / 1e3:g} um,"
+                    " an area of", outer[0] * outer[1])
+        self._probe_room()
         for kind, across, sides in (("ptap1", self.ptap_width, self._ptap_sides()),
                                     ("ntap1", self.ntap_width, self._ntap_sides())):
             _corner_contacts(kind, across, sides)
+
+    def _probe_room(self):
+        """Refuse an inner box that holds the probe nmos too close to the ptap ring."""
+        for name, rule_name in (("width", "Act.b"), ("height", "Gat.d")):
+            value = getattr(self, name)
+            if not _probe_fits(name, value, self):
+                least = value
+                while not _probe_fits(name, least, self):
+                    least += GRID
+                part = "Activ" if name == "width" else "gate"
+                raise LayoutError(
+                    f"{name} = {value} nm does not hold the probe nmos with its {part} {rule(rule_name)} nm"
+                    f" ({rule_name}) from the ptap ring; the least {name} is {least} nm")
 
     def _ptap_sides(self):
         return self.width + 2 * self.ptap_width, self.height
@@ -63,27 +87,34 @@ class GuardRingParams:
         return self.ptap_width + WELL_SPACE + 2 * WELL_OVER + self.ntap_width
 
 
-def _contact_margin(kind, width, length):
-    """Distance in y from a tap strip's contacts to its lower and upper edges."""
-    drawn = pcells.draw(kind, {"w": pcells.um(width), "l": pcells.um(length)})
-    contacts = drawn.shapes.get(gds_layer("Cont"), [])
-    if not contacts:
-        raise LayoutError(f"the {kind} PCell draws no contact in a {width} by {length} nm strip")
-    return min(min(y0, length - y1) for (_, y0), (_, y1) in contacts)
+def _probe(width, height):
+    """The probe nmos and its origin, centred in the inner box with its gate strap above it."""
+    drawn = pcells.draw("nmos", PROBE)
+    (px0, py0), (px1, py1) = drawn.bbox
+    x = (width - (px1 - px0)) // 2 // 10 * 10 - px0
+    y = (height - (py1 - py0) - STRAP) // 2 // 10 * 10 - py0
+    return drawn, (x, y)
+
+
+def _probe_fits(name, value, params):
+    """Whether the probe keeps Act.b from the ptap ring across the width, or its gate Gat.d along the height."""
+    width, height = (value, params.height) if name == "width" else (params.width, value)
+    drawn, (x, y) = _probe(width, height)
+    (ax0, _), (ax1, top) = max(drawn.shapes[gds_layer("Activ")],
+                               key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    (_, bottom), _ = drawn.bbox
+    if name == "width":
+        return min(x + ax0, width - x - ax1) >= rule("Act.b")
+    return min(y + bottom, height - y - top - STRAP) >= rule("Gat.d")
 
 
 def _corner_contacts(kind, across, sides):
-    """Refuse a ring whose strips put contacts under Cnt.b where they abut.
-
-    The kit's tap PCells centre their contact array in the strip, so the
-    margin at a side strip's ends depends on its length. Those end contacts
-    face the edge contacts of the full-length strips across the abutment."""
+    """Refuse a ring whose strips put contacts under Cnt.b where they abut."""
     span, side = sides
-    edge = _contact_margin(kind, span, across)
-    end = _contact_margin(kind, across, side)
-    if edge + end < rule("Cnt.b"):
+    gap = contact_gap(kind, across, sides)
+    if gap < rule("Cnt.b"):
         raise LayoutError(
-            f"the {kind} ring's side strips of {side} nm put contacts {edge + end} nm from those of the"
+            f"the {kind} ring's side strips of {side} nm put contacts {gap} nm from those of the"
             f" {span} nm strips, under Cnt.b ({rule('Cnt.b')} nm); change the inner box by a grid step or two")
 
 
@@ -175,12 +206,7 @@ def layout(name, params):
     """Draw the ring around its probe nmos, with VSS and VDD labelled on its lower sides."""
     cell = Cell(name)
     inner = ((0, 0), (params.width, params.height))
-    drawn = pcells.draw("nmos", PROBE)
-    (px0, py0), (px1, py1) = drawn.bbox
-    x = (params.width - (px1 - px0)) // 2 // 10 * 10 - px0
-    y = (params.height - (py1 - py0) - 610) // 2 // 10 * 10 - py0
-    if x + px0 < 0 or y + py0 < 0:
-        raise LayoutError(f"the probe nmos does not fit in a {params.width} by {params.height} nm ring")
+    drawn, (x, y) = _probe(params.width, params.height)
     cell.place_at("nmos", PROBE, (x, y), name="M")
     (source, drain), _ = strips(drawn)
     height = max(box[1][1] for box in drawn.shapes[gds_layer("Activ")])
@@ -191,7 +217,7 @@ def layout(name, params):
     cell.pin("G", "Metal1", ((left - GATE_PAD, y + height + 290), (right + GATE_PAD, y + height + 580)))
     tap, outer = guard_ring(cell, inner, params)
     (tx0, ty0), (tx1, _) = tap
-    middle = (tx0 + tx1) // 2
+    middle = (tx0 + tx1) // 2 // GRID * GRID
     cell.pin("VSS", "Metal1", ((middle - PIN // 2, ty0 + 90), (middle + PIN // 2, ty0 + params.ptap_width - 90)))
     cell.pin("VDD", "Metal1", well_pin(outer, params, middle))
     return cell

@@ -1,6 +1,8 @@
 """Substrate tap rings"""
 
+from ..layout.grid import LayoutError
 from ..tech import pcells
+from ..tech.layers import gds_layer
 
 PTAP_INSET = 90      # ptap1 Metal1 inside its Activ, as the ring draws it
 
@@ -31,3 +33,22 @@ def ring_metal(outer, width, inset):
             ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)),
             ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)),
             ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset))]
+
+
+def contact_gap(kind, across, sides):
+    """Distance in y from the end contacts of a ring's side strips to those of its full-length strips.
+
+    The kit's tap PCells centre their contact array in the strip, so the
+    margin at a side strip's ends depends on its length. Those end contacts
+    face the edge contacts of the full-length strips across the abutment."""
+    span, side = sides
+    return _contact_margin(kind, span, across) + _contact_margin(kind, across, side)
+
+
+def _contact_margin(kind, width, length):
+    """Distance in y from a tap strip's contacts to its lower and upper edges."""
+    drawn = pcells.draw(kind, {"w": pcells.um(width), "l": pcells.um(length)})
+    contacts = drawn.shapes.get(gds_layer("Cont"), [])
+    if not contacts:
+        raise LayoutError(f"the {kind} PCell draws no contact in a {width} by {length} nm strip")
+    return min(min(y0, length - y1) for (_, y0), (_, y1) in contacts)

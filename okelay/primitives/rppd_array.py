@@ -27,12 +27,15 @@ class ResistorArrayParams:
     def __post_init__(self):
         checks.integer("units", self.units)
         checks.integer("dummies", self.dummies)
-        checks.length("width", self.width)
-        checks.length("length", self.length)
+        checks.resistor("width", self.width)
+        checks.resistor("length", self.length)
         if self.units < 2:
             raise LayoutError(f"units = {self.units}: an array needs at least two units")
         if self.dummies < 1:
             raise LayoutError(f"dummies = {self.dummies}: the array needs a dummy unit at each end")
+        count = self.units + 2 * self.dummies
+        checks.fits(f"width = {self.width} nm and length = {self.length} nm give {count} units"
+                    " (dummies included) a resistor area of", count * self.width * self.length)
         pcells.check_resistor(self.unit_params())
         checks.length("width", self.width, 2 * GRID, "so a lead centred on its terminal falls off the 5 nm grid")
 

@@ -76,16 +76,24 @@ class SwitchQuadParams:
         checks.integer("fingers", self.fingers)
         checks.integer("dummies", self.dummies)
         checks.length("width", self.width)
-        checks.length("length", self.length, checks.GATE_PITCH, checks.GATE_REASON)
+        checks.gate("length", self.length)
         if self.units != 4:
             raise LayoutError(f"units = {self.units}: the quad is drawn with four units per switch")
+        checks.most("width", self.width, self.units * checks.GATES_MOST * checks.FINGER_MOST,
+                    f"the most that {self.units} units of the kit's largest MOS hold"
+                    f" ({checks.GATES_MOST} fingers of {checks.FINGER_MOST // 1000} um, nmos_maxNG and nmos_maxW)")
         if self.fingers < 2 * self.units or self.fingers % (2 * self.units):
             raise LayoutError(
                 f"fingers = {self.fingers} do not split into {self.units} units of an even finger count"
                 " (two or more), which the mirrored row needs")
+        checks.most("fingers", self.fingers, self.units * checks.GATES_MOST,
+                    f"{self.units} units of the kit's largest finger count (nmos_maxNG = {checks.GATES_MOST})", unit="")
         if self.dummies < 1:
             raise LayoutError(f"dummies = {self.dummies}: every row needs a dummy column at each end")
-        finger = checks.finger("width", self.width, "fingers", self.fingers)
+        finger = checks.mos_finger("width", self.width, "fingers", self.fingers)
+        count = len(ORDER) + 2 * self.dummies
+        checks.fits(f"width = {self.width} nm and length = {self.length} nm give {count} units"
+                    " (dummies included) a gate area of", count * self.width // self.units * self.length)
         pcells.check_mos(self.unit_params())
 
         checks.finger("width", self.width, "fingers", self.fingers, checks.BUS_PITCH, checks.BUS_REASON)
