@@ -2,6 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
+VIEWS ?= views/geometry
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
@@ -10,7 +11,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 all: build signoff-ci
 
 build:
-	$(PYTHON) -m okelay.build --out build
+	$(PYTHON) -m okelay.build --out build --views $(VIEWS)
 
 test:
 	$(PYTHON) -m pytest -q
@@ -21,9 +22,16 @@ signoff-primitives: build
 signoff-ci: build
 	$(SIGNOFF) run signoff/rx_mixer_ci.toml
 
-# Run every configuration even when one fails, then fail if any did
+# Run every configuration even when one fails, then fail if any did. The
+# build has just rewritten the committed geometry views, so compare them with
+# git, because the view tests alone would then pass on any layout change.
 check: build
 	@status=0; \
+	changes=$$(git status --porcelain -- $(VIEWS)) || { echo "check: git cannot read $(VIEWS)"; status=1; }; \
+	if [ -n "$$changes" ]; then \
+		echo "$$changes"; echo "check: the build changed $(VIEWS); review the views and commit them with the change"; \
+		status=1; \
+	fi; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	$(SIGNOFF) run signoff/rx_mixer_ci.toml || status=1; \

@@ -7,6 +7,7 @@ import sys
 from .blocks import lo_limiter, lo_limiter_fast, ring_mixer, rx_mixer
 from .layout import gds
 from .primitives import cascode_mirror, cmim_array, diff_pair, guard_ring, rppd_array, switch_quad
+from .views import geometry
 
 CELLS = {
     "switch_quad_small": (switch_quad, switch_quad.SMALL),
@@ -34,14 +35,19 @@ SCHEMATICS = {
 }
 
 
-def build(name, folder):
-    """Write one cell's GDS and SPICE into the build folder, or only its SPICE while it has no layout."""
+def build(name, folder, views=None):
+    """Write one cell's GDS and SPICE into the build folder, or only its SPICE while it has no layout.
+
+    With a views folder, the geometry view of the written GDS goes there too."""
     module, params = CELLS[name] if name in CELLS else SCHEMATICS[name]
 
     cell = None
     if name in CELLS:
         cell = module.layout(name, params)
-        gds.write(cell, os.path.join(folder, "gds", f"{name}.gds"))
+        stream = os.path.join(folder, "gds", f"{name}.gds")
+        gds.write(cell, stream)
+        if views is not None:
+            geometry.write(stream, name, views)
     os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
     path = os.path.join(folder, "spice", f"{name}.spice")
     with open(path + ".partial", "w") as handle:
@@ -53,6 +59,7 @@ def build(name, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--views", help="folder for the geometry view of every cell with a layout")
     parser.add_argument("cells", nargs="*", default=[*CELLS, *SCHEMATICS])
     args = parser.parse_args(argv)
     for name in args.cells:
@@ -60,7 +67,7 @@ def main(argv=None):
             print(f"build: no cell named {name}", file=sys.stderr)
             return 2
         print(f"build: {name}", flush=True)
-        build(name, args.out)
+        build(name, args.out, args.views)
     return 0
 
 
