@@ -436,10 +436,9 @@ Review of the block's first drawing
 
 The first drawing of the block was reviewed after it was measured, and the
 plan was changed for the limiter, the CI hour and the tone plan. The rows
-below are those that the second limiter on the schematic answers. The
-others (the area, the block's speed, the block against its cells, the CI
-hour, the tone plan and the random draw's survivors) follow with the
-limiter's layout and the repairs.
+below are those that the second limiter on the schematic and the repairs
+answer. The others (the area, the block's speed, the block against its
+cells, the CI hour and the tone plan) follow with the limiter's layout.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +467,28 @@ limiter's layout and the repairs.
        rows after extraction come with the layout.
      - Met on the schematic; the layout is open under
        ``okelay:lo_limiter_fast_layout``.
+   * - 24
+     - Layout changes that no functional check sees
+     - low
+     - A random fault draw at review (seed 20261223) found two layout changes
+       that keep every connection and every measured figure. The Metal3 gate
+       riser of every ``diff_pair`` unit drawn 200 nm higher, past its Metal4
+       trunk, grows each pair from 10.64 um to 11.04 um and ``rx_mixer`` by
+       55 um2 (28,564 to 28,620 um2, from the built bounding boxes). The
+       ``vm`` and ``ip`` tracks of the first limiter's drivers swapped moved
+       the duty cycle of ``LOP_D`` at tt by 0.11 point in the draw.
+     - A committed geometry view of every cell, written by ``make build``
+       into ``views/geometry/``: for each GDS layer of the flattened cell,
+       kit devices included, its shape count, merged area, bounding box and a
+       hash of its sorted shapes.
+     - ``tests/test_views.py`` compares every rebuilt view with the committed
+       one and applies ``tests/faults/gate_riser_moved.patch`` and
+       ``tests/faults/driver_tracks_swapped.patch`` to copies, where the
+       views of the pairs and of ``lo_limiter`` differ on Metal3 and the
+       layers around it. ``make check`` fails when the build changed a
+       committed view.
+     - Both cases stay misses of every functional check and are caught only
+       by the views, which catch every geometry change, intended or not.
    * - 25
      - A node budget at the study's edge
      - high
@@ -559,10 +580,43 @@ tested with one value just past the limit and one just inside it, in
 
    * - guard ring of 1 um ntap strips whose side strips put contacts under
        Cnt.b at the corners (side strips of 8.82 um)
-     - not drawn before; the PMOS pair's 1 um ntap ring fails Cnt.b at some
-       widths, as ``signoff/pending`` lists
+     - not drawn before
      - ``GuardRingParams`` refuses it, and its default strips of 1.1 um draw
        clean at every length
      - ``test_corner_refusal_agrees_with_deck`` (the kit's deck agrees at a
        refused and an accepted length), ``test_refused``,
        ``test_accepted_at_the_limit`` (``tests/test_guard_ring.py``)
+   * - a length with no upper bound (a pair side of 10 m)
+     - ran for more than 9.5 minutes at creation with no message
+     - refused at once past the kit's largest device (10 um gate, 10 um
+       finger, 100 fingers, 1 mm rppd and cmim) or past 20,000 um2 of
+       devices in one primitive
+     - ``test_pair_width_of_ten_metres``, ``test_length_bound``
+   * - mirror ratio of 1000, input current of 50 (taken as 50 A)
+     - accepted, and the layout still ran after 25 s
+     - ratio at most 32, input current from 1 uA to 3 mA in A, output at
+       most 3 mA
+     - ``test_mirror_ratio_of_a_thousand``, ``test_mirror_ratio_bound``,
+       ``test_input_current_of_fifty``, ``test_input_current_range``,
+       ``test_mirror_output_current``
+   * - guard ring with a ptap ring of 0.3 um
+     - accepted, then 12 M1.a and 4 M1.b errors in the kit's deck
+     - refused under 0.34 um; the deck is clean at 0.34 um and fails below
+     - ``test_guard_ring_ptap_of_300``, ``test_guard_ring_ptap_bound_agrees_with_deck``
+   * - guard ring of 1 um by 1 um
+     - refused only by the layout
+     - refused when made, with the least width (1.23 um, Act.b) and height
+       (3.11 um, Gat.d) that hold the probe
+     - ``test_guard_ring_of_one_micron``, ``test_guard_ring_probe_room_agrees_with_deck``
+   * - pmos pair of 12 um a side, 0.35 um long
+     - accepted, then 28 Cnt.b errors at the ntap ring's corners
+     - drawn clean: the ring grows by a few grid steps where the ntap1
+       PCell's centred contacts would clash; every existing cell draws as
+       before
+     - ``test_pmos_pair_of_12um_drawn_clean``, ``test_pmos_pair_ring_grows_at_known_clashes``
+   * - gate length of 0.1 um, rppd width of 0.1 um
+     - a ``PCellError`` naming the PCell's ``l`` or ``w``
+     - a ``LayoutError`` (and still a ``PCellError``) naming ``length`` or
+       ``width`` and Gat.a1 or Rppd.a
+     - ``test_pair_length_of_100``, ``test_resistor_width_of_100``,
+       ``test_kit_minimum_names_the_parameter``
