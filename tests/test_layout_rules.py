@@ -363,6 +363,56 @@ def test_unknown_ring_kind_raises(built):
     print("unknown ring kind raises")
 
 
+def test_unknown_enclosing_kind_raises(built):
+    with pytest.raises(ValueError, match="enclosed_by = 'pwell'"):
+        Needs(enclosed_by="pwell")
+    forced = Needs(enclosed_by="ptap")
+    object.__setattr__(forced, "enclosed_by", "pwell")
+    with pytest.raises(RuleCheckError, match="unknown ring kind 'pwell'"):
+        check(built["rppd_array_small"], "rppd_array_small", {"rppd_array_small": forced})
+    print("unknown enclosing ring kind raises")
+
+
+# A ring drawn above a cell, read in the flattened top cell
+
+def wrapped(source, target):
+    """Place the cell twice in a wrapper, the second copy 200 um to its right."""
+    def wrap(layout, top):
+        outer = layout.create_cell("wrapper")
+        for x in (0, 200000):
+            outer.insert(db.CellInstArray(top.cell_index(), db.Trans(x, 0)))
+    return edited(source, target, wrap)
+
+
+@pytest.mark.parametrize("kind, passed", [("ptap", True), ("ntap", False), ("nbl", False)])
+def test_enclosing_ring_is_read_in_the_top(built, tmp_path, kind, passed):
+    # The resistor array brings its own ptap ring, which stands here for the ring of a block
+    path = wrapped(built["rppd_array_small"], tmp_path / "rppd_array_small.gds")
+    report = check(path, "wrapper", {"wrapper": Needs(), "rppd_array_small": Needs(enclosed_by=kind)})
+    print(f"array in a wrapper, enclosed by {kind}: {report.rings}")
+    assert report.passed == passed
+    assert all(problem.startswith(f"rppd_array_small in wrapper: {kind} ring: ") for problem in report.rings)
+
+
+def test_enclosing_ring_around_every_placement(tmp_path):
+    # Place a ring-less array twice and ring the first copy only
+    params = rppd_array.ResistorArrayParams(ring=False)
+    array = rppd_array.layout("rppd_open", params)
+    cell = Cell("wrapper")
+    for x in (0, 100000):
+        cell.add_cell(array, (x, 0))
+    (x0, y0), (x1, y1) = array.bbox()
+    ptap_ring(cell, ((x0 - 1000, y0 - 1000), (x1 + 1000, y1 + 1000)))
+    path = tmp_path / "wrapper.gds"
+    gds.write(cell, path)
+
+    report = check(path, "wrapper", {"wrapper": Needs(), **rppd_array.needs("rppd_open", params)})
+    print(f"second copy outside the ring: {report.rings}")
+    assert len(report.rings) == 1
+    assert report.rings[0].startswith("rppd_open in wrapper: ptap ring: ")
+    assert "lies outside the hole of the ptap Activ, within (100.000, 0.000; 106.460, 7.500) um" in report.rings[0]
+
+
 @pytest.mark.parametrize("needs", [{}, [("switch_quad_small", Needs())], {"switch_quad_small": {"ring": "ptap"}}],
                          ids=["empty", "list", "dict value"])
 def test_garbled_needs_raise(built, needs):

@@ -129,7 +129,9 @@ def test_fingers_zero(make, pattern, least):
     (CascodeMirrorParams, "ratio", 3.0, 3), (CascodeMirrorParams, "input_units", 2.0, 2),
     (CascodeMirrorParams, "cascode", "yes", True), (CascodeMirrorParams, "input_current", "50u", 50e-6),
     (ResistorArrayParams, "dummies", "1", 1), (ResistorArrayParams, "units", 2.0, 2),
-    (CapArrayParams, "units", 4.0, 4), (CapArrayParams, "interleaved", 1, True)])
+    (CapArrayParams, "units", 4.0, 4), (CapArrayParams, "interleaved", 1, True),
+    (DiffPairParams, "ring", 0, False), (ResistorArrayParams, "ring", "no", False),
+    (CapArrayParams, "ring", None, False)])
 def test_wrong_type(make, field, wrong, right):
     refuse(TypeError, re.escape(f"{field} = {wrong!r} is of type {type(wrong).__name__}"), make, **{field: wrong})
     accept(make, **{field: right})

@@ -24,16 +24,24 @@ class CapArrayParams:
     The default arrangement holds groups of 2 x 2 units in a ring of dummies.
     An interleaved array has two rows and no dummy: half the units form net A
     and half net B, about one centroid, and every unit leads straight out of
-    its row."""
+    its row.
+
+    The array never draws a tap ring, because its plates lie on Metal5 and
+    TopMetal1 and no device of it touches the substrate. It takes ring=False
+    like the other primitives, so that a block can pass it to each of them
+    alike, and is drawn the same at either setting. It needs nothing from the
+    block's ring."""
 
     units: int = 4
     width: int = 6500
     length: int = 6500
     interleaved: bool = False
+    ring: bool = True
 
     def __post_init__(self):
         checks.integer("units", self.units)
         checks.flag("interleaved", self.interleaved)
+        checks.flag("ring", self.ring)
         checks.length("width", self.width)
         checks.length("length", self.length)
         if self.units < 4 or self.units % 4:

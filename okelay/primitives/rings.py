@@ -5,6 +5,7 @@ from ..tech import pcells
 from ..tech.layers import gds_layer
 
 PTAP_INSET = 90      # ptap1 Metal1 inside its Activ, as the ring draws it
+TIE_LOOP = 290       # Metal1 of a tie loop, kept under the 0.3 um at which M1.e applies
 
 
 def ptap_ring(cell, inner, width=780):
@@ -33,6 +34,30 @@ def ring_metal(outer, width, inset):
             ((ox0 + inset, oy1 - width + inset), (ox1 - inset, oy1 - inset)),
             ((ox0 + inset, oy0 + inset), (ox0 + width - inset, oy1 - inset)),
             ((ox1 - width + inset, oy0 + inset), (ox1 - inset, oy1 - inset))]
+
+
+def tie_loop(cell, inner, net, width=TIE_LOOP):
+    """Draw a closed Metal1 loop around an inner box, with no tap under it, and return its outer box.
+
+    A cell drawn without its tap ring ties its dummies to the loop, so that
+    they form one net that the cell above straps to its own ring."""
+    (x0, y0), (x1, y1) = inner
+    outer = ((x0 - width, y0 - width), (x1 + width, y1 + width))
+    for box in ring_metal(outer, width, 0):
+        cell.rect("Metal1", box, net)
+    return outer
+
+
+def metal_box(cell):
+    """Bounding box of the Metal1 that a cell draws and places so far."""
+    boxes = [tuple(tuple(int(value) for value in corner) for corner in shape.xy)
+             for shape in cell.design.rects.values() if shape.layer[0] == "Metal1"]
+    for _, _, (x, y), drawn in cell.instances:
+        boxes += [((a + x, b + y), (c + x, d + y)) for (a, b), (c, d) in drawn.shapes.get(gds_layer("Metal1"), [])]
+    if not boxes:
+        raise LayoutError(f"cell {cell.name} draws no Metal1")
+    return ((min(box[0][0] for box in boxes), min(box[0][1] for box in boxes)),
+            (max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)))
 
 
 def contact_gap(kind, across, sides):

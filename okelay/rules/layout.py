@@ -52,9 +52,10 @@ def _validate(needs):
             raise RuleCheckError(f"needs key {name!r} is not a GDS cell name")
         if not isinstance(need, Needs):
             raise RuleCheckError(f"needs[{name!r}] is a {type(need).__name__}, not a Needs")
-        if need.ring is not None and need.ring not in RING_KINDS:
-            raise RuleCheckError(f"needs[{name!r}] asks for an unknown ring kind {need.ring!r}"
-                                 f" (known: {', '.join(RING_KINDS)})")
+        for kind in (need.ring, need.enclosed_by):
+            if kind is not None and kind not in RING_KINDS:
+                raise RuleCheckError(f"needs[{name!r}] asks for an unknown ring kind {kind!r}"
+                                     f" (known: {', '.join(RING_KINDS)})")
         if isinstance(need.dummies, str) or not all(isinstance(dummy, str) for dummy in need.dummies):
             raise RuleCheckError(f"needs[{name!r}] lists dummies {need.dummies!r}, not instance names")
 
@@ -76,18 +77,29 @@ def _read(path):
 
 
 class _Flat:
-    """Flattened, merged layers of one cell and everything under it."""
+    """Flattened, merged layers of one cell and everything under it.
 
-    def __init__(self, layout, cell):
+    With `only`, the layers hold only the shapes of that cell and its
+    subcells, wherever it is placed under the cell, in the cell's coordinates."""
+
+    def __init__(self, layout, cell, only=None):
         self.layout = layout
         self.cell = cell
+        self.only = only
 
     def __getitem__(self, layer):
         number, datatype = layer if isinstance(layer, tuple) else gds_layer(layer)
         region = db.Region()
         index = self.layout.find_layer(number, datatype)
         if index is not None:
-            region.insert(self.cell.begin_shapes_rec(index))
+            shapes = self.cell.begin_shapes_rec(index)
+            # Unselect the top and select the cell alone. Each subcell takes
+            # the mark of the nearest marked cell above it, so unselecting
+            # every cell would drop the devices placed in the cell.
+            if self.only is not None:
+                shapes.unselect_cells([self.cell.cell_index()])
+                shapes.select_cells([self.only.cell_index()])
+            region.insert(shapes)
         region.remove_properties()
         return _merged(region)
 
@@ -151,12 +163,17 @@ class _Devices:
 
 
 class _RingCheck:
-    """Closed ring checks of one cell, which append to a list of problems."""
+    """Closed ring checks of one cell, which append to a list of problems.
 
-    def __init__(self, name, flat, devices, units, problems):
+    The taps are the Activ of flat that no device of `devices` uses. The ring
+    must enclose `inner`, which defaults to every device of flat."""
+
+    def __init__(self, name, flat, devices, units, problems, inner=None, what="the devices"):
         self.name = name
         self.flat = flat
         self.devices = devices
+        self.inner = devices.all if inner is None else inner
+        self.what = what
         self.units = units
         self.problems = problems
 
@@ -206,28 +223,28 @@ class _RingCheck:
         return gaps
 
     def run(self, kind):
-        if self.devices.all.is_empty():
+        if self.inner.is_empty():
             self.problem(kind, "the cell holds no device (no MOS gate, no rppd body) for the ring to enclose")
             return
         if kind == "ptap":
-            self.closed(kind, "ptap Activ", self.ptap, self.devices.all, "the devices")
+            self.closed(kind, "ptap Activ", self.ptap, self.inner, self.what)
         elif kind == "ntap":
-            self.closed(kind, "ntap Activ in NWell", self.ntap, self.devices.all, "the devices")
+            self.closed(kind, "ntap Activ in NWell", self.ntap, self.inner, self.what)
         else:
             self.isolated(kind)
 
     def isolated(self, kind):
-        devices = self.devices.all
+        devices = self.inner
         nwell, nbulay = self.flat["NWell"], self.flat["nBuLay"]
 
         # Nest a ptap ring inside an ntap ring
-        ptap_ring = self.closed(kind, "ptap Activ", self.ptap, devices, "the devices")
+        ptap_ring = self.closed(kind, "ptap Activ", self.ptap, devices, self.what)
         inner = ptap_ring.hulls() if not ptap_ring.is_empty() else devices
         ntap_ring = self.closed(kind, "ntap Activ in NWell", self.ntap, inner,
-                                "the ptap ring" if not ptap_ring.is_empty() else "the devices")
+                                "the ptap ring" if not ptap_ring.is_empty() else self.what)
 
         # Run the ntap ring in a closed NWell ring
-        well_ring = self.closed(kind, "NWell", nwell, devices, "the devices")
+        well_ring = self.closed(kind, "NWell", nwell, devices, self.what)
         stray = ntap_ring - well_ring
         if not well_ring.is_empty() and not stray.is_empty():
             self.problem(kind, f"the ntap ring leaves the closed NWell ring within {self.units.box(stray)}")
@@ -240,7 +257,7 @@ class _RingCheck:
                                f" within {self.units.box(bare)}")
 
         # Close NWell AND nBuLay around the devices (nmosi.d)
-        self.closed(kind, "NWell AND nBuLay", nwell & nbulay, devices, "the devices")
+        self.closed(kind, "NWell AND nBuLay", nwell & nbulay, devices, self.what)
 
 
 def _dummies(name, cell, need):
@@ -281,4 +298,15 @@ def check(path, top, needs):
         report.devices[name] = devices.counts()
         if need.ring is not None:
             _RingCheck(name, flat, devices, units, report.rings).run(need.ring)
+
+    # Look for the rings that ring-less cells leave to the cells above them
+    enclosed = {name: need.enclosed_by for name, need in needs.items() if need.enclosed_by is not None}
+    if enclosed:
+        top_flat = _Flat(layout, top_cell)
+        top_devices = _Devices(top_flat)
+        for name, kind in enclosed.items():
+            placed = _Devices(_Flat(layout, top_cell, only=layout.cell(name))).all
+            what = f"the devices within {units.box(placed)}" if not placed.is_empty() else "the devices"
+            label = name if name == top else f"{name} in {top}"
+            _RingCheck(label, top_flat, top_devices, units, report.rings, inner=placed, what=what).run(kind)
     return report

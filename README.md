@@ -85,11 +85,20 @@ The example runs in any folder with the environment that `.ci/install` makes (`.
 | Module | Parameter class | Ports |
 | --- | --- | --- |
 | `switch_quad` | `SwitchQuadParams` (width, length, fingers, dummy columns) | RFP RFN IFP IFN LOP_D LON_D VSS |
-| `diff_pair` | `DiffPairParams` (width, length, fingers per side, dummies, nmos or pmos) | DA DB GA GB S and the body |
+| `diff_pair` | `DiffPairParams` (width, length, fingers per side, dummies, nmos or pmos, `ring`) | DA DB GA GB S and the body |
 | `cascode_mirror` | `CascodeMirrorParams` (ratio, unit sizes, `cascode=False` for one device a unit) | IIN IOUT VSS |
-| `rppd_array` | `ResistorArrayParams` (units, width, length, dummies) | A1 B1 ... VSS |
-| `cmim_array` | `CapArrayParams` (units, width, length, `interleaved`) | T1 ... B |
+| `rppd_array` | `ResistorArrayParams` (units, width, length, dummies, `ring`) | A1 B1 ... VSS |
+| `cmim_array` | `CapArrayParams` (units, width, length, `interleaved`, `ring`) | T1 ... B |
 | `guard_ring` | `GuardRingParams` (inner box width and height, ptap and ntap ring widths) | D G S of the probe device, VSS, VDD |
+
+With `ring=False`, `diff_pair` and `rppd_array` are drawn without their tap ring, for a block that places several cells inside one shared ring. Every listed dummy is still drawn, tied to a closed Metal1 loop (0.29 um wide, one M1.b space outside the cell's Metal1) that carries the body pin on its lower side. The block draws the ring and straps it to the loop. The netlist keeps the body as a port, so a ring-less pair fails LVS and the deck's latch-up rules on its own and passes both inside the block.
+
+| Cell with `ring=False` | The cell draws | The block supplies |
+| --- | --- | --- |
+| nmos `diff_pair` | units, dummies, loop with the VSS pin | a closed ptap ring, a Metal1 strap to the loop |
+| pmos `diff_pair` | the same with the VDD pin, and one NWell over the units | a closed ntap ring, an NWell that joins the pair's NWell to the ring, a strap to the loop |
+| `rppd_array` | units, dummies, loop with the VSS pin, leads 2 um past the loop | a closed ptap ring, a strap to the loop |
+| `cmim_array` | the same array at either setting, because it never had a tap ring | nothing |
 
 In an interleaved capacitor array of n units, T1 to Tn/2 run along the upper row from the left and the rest along the lower row. `cmim_array.interleave(params)` gives the side of each pin: side A holds the right half of the upper row and the left half of the lower row, side B the rest, so both sides share the array's centre. In `ring_mixer` side A is `IFP` and side B is `IFN`.
 
@@ -157,7 +166,7 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `layout_rules` | the GDS of every cell of the configuration, and the extracted netlist of one | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies`, `unmatched_devices` (gates, rppd bodies and MIM plates in the GDS against the kit devices of the extracted netlist) | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`. The four `fast_` benches size the second limiter before it is drawn. Each is a command that copies the schematic netlist that signoff gives, adds a capacitor from every inner net to VSS at the net's wiring budget (`okelay.blocks.lo_limiter_fast_sizing.budgets`), and runs its deck in `benches/` on one thread. No row reads them, so run them with `signoff sim signoff/rx_mixer.toml fast_sizing --schematic`, adding `--corner` or `--samples 40` as needed (LO limiter guide, section Sizing runs).
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices. A cell drawn with `ring=False` names no ring of its own but the kind that must enclose it from above (`enclosed_by`), and the check looks for that ring in the flattened top cell around every placement of the cell, so a block whose shared ring is missing or open counts a ring fault for each cell inside it, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`. The four `fast_` benches size the second limiter before it is drawn. Each is a command that copies the schematic netlist that signoff gives, adds a capacitor from every inner net to VSS at the net's wiring budget (`okelay.blocks.lo_limiter_fast_sizing.budgets`), and runs its deck in `benches/` on one thread. No row reads them, so run them with `signoff sim signoff/rx_mixer.toml fast_sizing --schematic`, adding `--corner` or `--samples 40` as needed (LO limiter guide, section Sizing runs).
 
 ## Tests
 
