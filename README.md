@@ -13,6 +13,8 @@ bash .ci/install
 make check
 ```
 
+`make check` takes about 20 minutes on two cores (1,286 s for the whole of `.ci/run` on a clean clone of a2ec1e7, installs included). `make signoff-full` runs the full form, whose conversion and isolation rows on the present block need far more: at the times of the Receiver block guide, section Simulation time, 14 conversion runs (seven corners, two levels) of about 3.5 hours each at 2 ps steps and 40 isolation runs of about 24 minutes come to about 4,000 core-minutes, some nine hours on eight cores. The block redrawn on the second limiter is meant to cut that by about eight times.
+
 `.ci/install` installs the Debian packages it needs and a Python 3.11 environment in `.venv` with klayout, laygo2 0.6.9, numpy and pytest from PyPI.
 
 ## Sign-off
@@ -196,16 +198,20 @@ The half-width and output PMOS patches were applied to copies of the project for
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-23 from `.ci/run` on a clean clone of commit d40aa49, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-24 from `.ci/run` on a clean clone of commit a2ec1e7, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 86 s |
-| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 20 s and 29 s |
-| LVS | 18 s and 13 s |
-| Extraction with resistance | 22 s and 23 s |
-| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, the block's limiter bench and the LO-absent bench with their samples | 45 s and 1,805 s |
-| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 45 s and 75 s |
-| `.ci/run` whole | 2,099 s (35.0 min) |
+| Unit tests | 102 s |
+| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 12 s and 12 s |
+| LVS | 11 s and 3 s |
+| Extraction with resistance | 13 s and 18 s |
+| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, the block's limiter bench and the LO-absent bench with their samples | 29 s and 1,056 s |
+| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 31 s and 42 s |
+| `.ci/run` whole | 1,286 s (21.4 min) |
 
-Nearly all of it is the 26 simulations of the extracted block and the extracted limiter, 13 of the block's limiter bench (131 s to 187 s each) and 13 of the LO-absent bench on the extracted limiter driving the extracted ring mixer (99 s to 137 s each), two at a time, as the run folders of that CI run give them. The block's conversion and isolation benches are not in CI, because on the extracted block they need several times its hour (Receiver block guide, section Simulation time).
+Nearly all of it is the 26 simulations of the extracted block and the extracted limiter: 13 of the block's limiter bench (95 s to 107 s each) and 13 of the LO-absent bench on the extracted limiter driving the extracted ring mixer (49 s to 61 s each), two at a time, as the run folders of that CI run give them. The same benches took 131 s to 187 s and 99 s to 137 s in the run of d40aa49 on the machine of that session, so part of the difference is the machine. The second limiter's sizing benches are not in CI, because no row reads them.
+
+The block's figures in that run are those of the first limiter, whose design has not changed since b367540: `limiter` gave 49.43 % and 49.18 % at tt (1.91 mA), 51.36 % and 50.57 % at ff_cold (2.42 mA), no toggling at ss_hot, and 33.7 % to 65.1 % over its 10 samples; `lo_absent` put the drive nets 0.89 % from their rails at tt and 1.47 % at ff_cold, 87.6 % with one crossing at ss_hot, and every sample within 0.92 % with no crossing. In the run of commit 1968021 just before, on the same design, sample 10 of `lo_absent` lay 98.7 % from its rails with two crossings, so its two sample rows stay in `signoff/pending`.
+
+The block's conversion and isolation benches are not in CI, because on the extracted block they need several times its hour (Receiver block guide, section Simulation time).
