@@ -118,9 +118,10 @@ only while both pass mid-rail at a crossing.
 That brief current is a tilt that acts while the LO runs. The sizing module
 estimates it at 0.16 % of duty per phase, from the stack's current against
 the decision inverter's drive over the time both gates stay above threshold.
-The runs below measure 0.12 % to 0.26 %: the same benches with the gate of the
-stack's upper device tied to VSS (an edit of ``build/spice/lo_limiter_fast.spice``
-in a copy of commit 150d01e) give 49.98 % and 50.03 % at tt, against 49.83 %
+Runs of ``fast_sizing`` at tt, ss_cold, ss_hot, ff_cold and ff_hot measure
+0.10 % to 0.26 % a phase, the most at ff_hot. With the gate of the stack's
+upper device tied to VSS (an edit of ``build/spice/lo_limiter_fast.spice`` in
+a copy of commit 150d01e) they give 49.98 % and 50.03 % at tt, against 49.83 %
 and 50.16 % with the stack. The latch decides which phase rests high. At the
 seven corners ``LOP_D`` rests low at five and high at tt_cold and ss_cold, and
 the samples divide between the two, but the two drive nets always rest on
@@ -286,7 +287,7 @@ The design targets are met. With the budget, both phases lie within 48.5 %
 to 51.5 % at every corner and in every sample (sigma 0.34 % for ``LOP_D`` and
 0.36 % for ``LON_D``). With twice the budget they lie within 47 % to 53 % at
 every corner, ss_cold and tt_cold included. The supply current at ff_hot is
-2.39 mA against the design target of 2.5 mA. ``LON_D`` sits 0.3 to 0.5 point
+2.39 mA against the design target of 2.5 mA. ``LON_D`` sits 0.25 to 0.51 point
 above ``LOP_D`` with the budget, from the rest stack and the latch, and 1.5
 points at ss_cold with twice the budget.
 
