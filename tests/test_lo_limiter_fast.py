@@ -57,11 +57,11 @@ def test_gain_pairs_short_and_bias_long():
 def test_phases_are_images():
     # every device of one phase has its twin in the other, with the same size
     by_name = {words[0]: words for words in devices()}
-    swap = {"ip": "in", "ap": "an", "dp": "dn", "ep": "en", "LOP_D": "LON_D"}
+    swap = {"ip": "in", "ap": "an", "dp": "dn", "ep": "en", "LOP_D": "LON_D", "rfp_1": "rfn_1"}
     swap.update({value: key for key, value in list(swap.items())})
     for name, words in by_name.items():
-        if re.fullmatch(r"X[NP][ADEO]P|XRFP", name):
-            twin = by_name[name[:-1] + "N"]
+        if re.fullmatch(r"X[NP][ADEO]P|XRFP_\d", name):
+            twin = by_name[re.sub(r"P(_\d)?$", lambda m: "N" + (m.group(1) or ""), name)]
             assert [swap.get(word, word) for word in words[1:]] == twin[1:], name
 
 
@@ -93,7 +93,9 @@ def test_mismatch_only_in_one_group():
 def test_nets_are_every_inner_net():
     nets = limiter.nets()
     print(f"{len(nets)} inner nets: {nets}")
-    assert len(nets) == len(set(nets)) == 24
+    # 24 nets of the circuit and 6 joins between resistor segments
+    assert len(nets) == len(set(nets)) == 30
+    assert sum(1 for net in nets if net.startswith(("rref_", "rv2_", "rf"))) == 6
     assert not set(nets) & set(limiter.PORTS)
 
 

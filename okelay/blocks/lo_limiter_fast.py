@@ -32,6 +32,10 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 # Gates of the tails and their reference must be this long or longer
 BIAS_LENGTH_MIN = 500
 
+# Longest rppd body in the layout's rows; a longer resistor is drawn as equal
+# segments in series
+SEGMENT_MAX = 20000
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -79,8 +83,24 @@ class Rppd:
     def kit(self):
         return {"w": pcells.um(self.width), "l": pcells.um(self.length), "b": 0}
 
+    def segments(self):
+        """Equal series segments of at most SEGMENT_MAX, each on the 5 nm grid."""
+        count = -(-self.length // SEGMENT_MAX)
+        while self.length % count or (self.length // count) % 5:
+            count += 1
+            if self.length // count < 500:
+                raise LayoutError(f"rppd length = {self.length} nm splits into no segments on the 5 nm grid")
+        return count, self.length // count
+
     def line(self, name, a, b):
-        return f"{name} {a} {b} VSS rppd w={pcells.um(self.width)} l={pcells.um(self.length)} b=0"
+        """One or more SPICE lines; segment k of a split body is {name}_k, joined through {name}_k nets."""
+        count, length = self.segments()
+        size = f"w={pcells.um(self.width)} l={pcells.um(length)} b=0"
+        if count == 1:
+            return f"{name} {a} {b} VSS rppd {size}"
+        middle = [f"{name[1:].lower()}_{k}" for k in range(1, count)]
+        ends = [a] + middle + [b]
+        return "\n".join(f"{name}_{k} {ends[k - 1]} {ends[k]} VSS rppd {size}" for k in range(1, count + 1))
 
 
 @dataclass(frozen=True)
@@ -201,7 +221,7 @@ def device_lines(params=DEFAULT):
     for end in (0, 1):
         lines.append(params.driver_dummy.nmos.line(f"XDN{end}", "VSS", "VSS", "VSS", "VSS", "sg13_lv_nmos"))
         lines.append(params.driver_dummy.pmos.line(f"XDP{end}", "VDD", "VDD", "VDD", "VDD", "sg13_lv_pmos"))
-    return lines
+    return [line for entry in lines for line in entry.split("\n")]
 
 
 def netlist(name, params=DEFAULT):

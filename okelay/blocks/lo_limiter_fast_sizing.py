@@ -1,6 +1,7 @@
 """Second LO limiter sizing"""
 
 import math
+import re
 import sys
 
 from . import lo_limiter_fast as limiter
@@ -30,6 +31,7 @@ LIMIT_A = 3.0e-3
 SIGNAL_BUDGET_FF = 10.0
 BIAS_BUDGET_FF = {"ref": 50.0, "vcm": 50.0}
 STACK_BUDGET_FF = {"xr": 5.0}
+SEGMENT_BUDGET_FF = 50.0
 
 CORNERS = (
     ("tt", "tt", 1.2, 27), ("tt_cold", "tt", 1.2, -40), ("tt_hot", "tt", 1.2, 125),
@@ -47,6 +49,10 @@ def budgets(params=limiter.DEFAULT):
     found = {}
     for net in limiter.nets(params):
         found[net] = BIAS_BUDGET_FF.get(net, STACK_BUDGET_FF.get(net, SIGNAL_BUDGET_FF))
+
+        # Joins inside a resistor drawn as segments carry no edge
+        if re.fullmatch(r"r[a-z0-9]+_\d+", net):
+            found[net] = SEGMENT_BUDGET_FF
     return found
 
 
