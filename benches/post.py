@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 MEASUREMENTS = ("ron", "ratio", "mixer_core", "duty", "limiter_core", "balance", "lo_absent", "drive_load",
-                "conversion", "isolation", "limiter")
+                "conversion", "isolation", "limiter", "node_budget")
 
 
 def main(argv) -> int:

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from .blocks import lo_limiter, lo_limiter_fast, ring_mixer, rx_mixer
+from .blocks import lo_limiter_fast, lo_limiter_fast_layout, ring_mixer, rx_mixer
 from .layout import gds
 from .primitives import cascode_mirror, cmim_array, diff_pair, guard_ring, rppd_array, switch_quad
 from .views import geometry
@@ -24,8 +24,8 @@ CELLS = {
     "guard_ring_large": (guard_ring, guard_ring.LARGE),
     "ring_mixer": (ring_mixer, ring_mixer.DEFAULT),
     "ring_mixer_wide": (ring_mixer, ring_mixer.WIDE),
-    "lo_limiter": (lo_limiter, lo_limiter.DEFAULT),
-    "lo_limiter_tail": (cascode_mirror, lo_limiter.DEFAULT.tail()),
+    "lo_limiter": (lo_limiter_fast_layout, lo_limiter_fast.DEFAULT),
+    "lo_limiter_tail": (cascode_mirror, cascode_mirror.HEADROOM),
     "rx_mixer": (rx_mixer, rx_mixer.DEFAULT),
 }
 

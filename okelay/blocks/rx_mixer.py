@@ -2,24 +2,26 @@
 
 from dataclasses import dataclass
 
+from ..layout import route
 from ..layout.grid import Cell, LayoutError
 from ..rules.needs import Needs
 from ..tech.rules import GRID
-from . import lo_limiter, ring_mixer
+from . import lo_limiter_fast, lo_limiter_fast_layout as lo_limiter, ring_mixer
 
 PORTS = ["LOP", "LON", "RFP", "RFN", "IFP", "IFN", "VDD", "VSS"]
 
 LO_GAP = 1000         # limiter's top edge to the mirrored mixer's outer LO trunk
 STACK = 1000          # height of the supply via stacks on the mixer's rings
 STRAP_SPACE = 500     # between the VDD and VSS straps
-VIA_PAD = 2000        # TopVia1 pad, TV1.a with TV1.d and TM1.a
-VSS_PAD_X = 48000     # left edge of the VSS strap's TopVia1 pad
+STRAP = 1000          # Metal5 supply straps
+GAP_STRAP = 600       # VDD strap in the LO gap, above the limiter's VDD stub
+SUPPLY_GAP = 1000     # mixer's right edge to the VDD strap, and VDD strap to VSS strap
 
 
 @dataclass(frozen=True)
 class RxMixerParams:
     mixer: ring_mixer.RingMixerParams = ring_mixer.DEFAULT
-    limiter: lo_limiter.LimiterParams = lo_limiter.DEFAULT
+    limiter: lo_limiter_fast.FastLimiterParams = lo_limiter_fast.DEFAULT
 
 
 DEFAULT = RxMixerParams()
@@ -56,6 +58,19 @@ def _shapes(cell, net, layer):
             if shape.netname == net and shape.layer[0] == layer]
 
 
+def _trunk(mixer, net, riser):
+    """The mixer's Metal4 trunk of a net under a riser, in the mixer's coordinates.
+
+    The quad swaps its two LO trunks between bands at two crossings, so the
+    band of a net depends on where the riser meets it."""
+    (x0, _), (x1, _) = riser
+    found = [box for box, name in route._cell_shapes(mixer, "Metal4")
+             if name and name.split("/")[-1] == net and box[0][0] <= x0 and x1 <= box[1][0]]
+    if not found:
+        raise LayoutError(f"no {net} trunk of the mixer spans the riser at x = {x0} to {x1} nm")
+    return max(found, key=lambda box: box[1][0] - box[0][0])
+
+
 class _Mirrored:
     """Coordinates of a cell placed mirrored about its x axis at (dx, dy)."""
 
@@ -65,6 +80,10 @@ class _Mirrored:
     def __call__(self, box):
         (x0, y0), (x1, y1) = box
         return (x0 + self.dx, self.dy - y1), (x1 + self.dx, self.dy - y0)
+
+    def inverse(self, box):
+        (x0, y0), (x1, y1) = box
+        return (x0 - self.dx, self.dy - y1), (x1 - self.dx, self.dy - y0)
 
 
 def layout(name, params):
@@ -94,10 +113,7 @@ def layout(name, params):
     cell.add_cell(mixer, (place.dx, place.dy), mirror=True)
 
     # Run each drive riser up to its trunk and on over the other, so that the two are mirror images
-    tracks = {}
-    for net in ("LOP_D", "LON_D"):
-        metal, box = _label(mixer, net)
-        tracks[net] = place(box)
+    tracks = {net: place(_trunk(mixer, net, place.inverse(box))) for net, box in risers.items()}
     top = max(box[1][1] for box in tracks.values())
     bottom = min(box[0][1] for box in risers.values())
     for net, ((x0, _), (x1, _)) in risers.items():
@@ -122,31 +138,28 @@ def layout(name, params):
         cell.stack(stack, "Metal1", "Metal5", net)
         straps[net] = stack
 
-    # Join VDD to the limiter's top VDD riser on Metal5
-    vdd_riser = max((box for box in _shapes(limiter, "VDD", "Metal5") if box[1][1] == limiter_top),
-                    key=lambda box: -box[0][0], default=None)
-    if vdd_riser is None:
-        raise LayoutError("the limiter has no VDD riser on Metal5 at its top edge")
+    # Bring both supplies down the right of the mixer: VDD into the LO gap to the
+    # limiter's right VDD stub, VSS outside it to the stack on the limiter's ring
+    vdd_x = mixer_right + SUPPLY_GAP
+    vss_x = vdd_x + STRAP + SUPPLY_GAP
+    stub = _label(limiter, "VDD")[1]
+    (ux0, _), (ux1, uy1) = stub
+    if not limiter_top - STRAP < uy1 <= limiter_top or ux1 > vdd_x:
+        raise LayoutError(f"the limiter's VDD stub at {stub} does not reach its top edge left of the VDD strap")
     (sx0, sy0), (_, sy1) = straps["VDD"]
-    (rx0, _), (rx1, _) = vdd_riser
-    cell.rect("Metal5", ((sx0, sy0), (rx1, sy1)), "VDD")
-    cell.rect("Metal5", ((rx0, limiter_top), (rx1, sy1)), "VDD")
-    cell.pin("VDD", "Metal5", ((rx0, sy0), (rx1, sy1)))
+    gap = (uy1 - GRID, uy1 + GAP_STRAP)
+    cell.rect("Metal5", ((sx0, sy0), (vdd_x + STRAP, sy1)), "VDD")
+    cell.rect("Metal5", ((vdd_x, gap[0]), (vdd_x + STRAP, sy1)), "VDD")
+    cell.rect("Metal5", ((ux0, gap[0]), (vdd_x + STRAP, gap[1])), "VDD")
+    cell.pin("VDD", "Metal5", ((vdd_x, gap[0]), (vdd_x + STRAP, gap[1])))
 
-    # Join VSS to the limiter's VSS spine over TopMetal1, clear of the VDD riser
-    spine = max(_shapes(limiter, "VSS", "Metal5"), key=lambda box: (box[1][1] - box[0][1], box[0][0]))
-    (px0, py0), (px1, py1) = spine
+    landing = _label(limiter, "VSS")[1]
+    (lx0, ly0), (_, ly1) = landing
     (sx0, sy0), (_, sy1) = straps["VSS"]
-    if VSS_PAD_X < mixer_right or VSS_PAD_X + VIA_PAD > rx0:
-        raise LayoutError(f"the VSS pad at x = {VSS_PAD_X} nm does not fit between the mixer and the VDD riser")
-    pad = ((VSS_PAD_X, sy0), (VSS_PAD_X + VIA_PAD, sy0 + VIA_PAD))
-    cell.rect("Metal5", ((sx0, sy0), (pad[1][0], sy1)), "VSS")
-    cell.via("TopVia1", pad, "VSS")
-    landing = ((px0, sy0), (px1, sy0 + VIA_PAD))
-    cell.rect("Metal5", ((px0, py1 - GRID), (px1, landing[1][1])), "VSS")
-    cell.via("TopVia1", landing, "VSS")
-    cell.rect("TopMetal1", ((pad[0][0], sy0), (px1, sy0 + VIA_PAD)), "VSS")
-    cell.pin("VSS", "TopMetal1", ((px0 - VIA_PAD, sy0), (px0, sy0 + VIA_PAD)))
+    cell.rect("Metal5", ((sx0, sy0), (vss_x + STRAP, sy1)), "VSS")
+    cell.rect("Metal5", ((vss_x, ly0), (vss_x + STRAP, sy1)), "VSS")
+    cell.rect("Metal5", ((lx0, ly0), (vss_x + STRAP, ly1)), "VSS")
+    cell.pin("VSS", "Metal5", ((vss_x, ly0), (vss_x + STRAP, ly1)))
 
     # Label the ports on the cells' own pins
     for port in ("LOP", "LON"):

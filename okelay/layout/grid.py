@@ -75,6 +75,28 @@ class Cell:
         grid = placement_grid("at", GRID, GRID)
         return self.place(cellname, params, grid, [x // GRID, y // GRID], name=name)
 
+    def merge(self, cell, xy, prefix=""):
+        """Copy another generated cell's shapes and devices into this one at an offset.
+
+        Its pins and labels become labels here, so that its inner nets keep
+        their names after extraction, which only reads the top cell's text.
+        Unnamed devices take the prefix, so that two merged cells never
+        write the same instance name."""
+        dx, dy = xy
+        if dx % GRID or dy % GRID:
+            raise LayoutError(f"{cell.name} merged at {xy} is off the {GRID} nm grid")
+        if cell.subcells:
+            raise LayoutError(f"{cell.name} holds cells of its own, which merge does not copy")
+        for shape in cell.design.rects.values():
+            (x0, y0), (x1, y1) = ((int(value) for value in corner) for corner in shape.xy)
+            self.rect(shape.layer[0], ((x0 + dx, y0 + dy), (x1 + dx, y1 + dy)), shape.netname)
+        for (cellname, params, (x, y), _), name in zip(cell.instances, cell.instance_names):
+            if name.startswith("_inst"):
+                name = f"{prefix}{name}"
+            self.place_at(cellname, params, (x + dx, y + dy), name=name)
+        for name, metal, ((x0, y0), (x1, y1)) in cell.labels + cell.texts:
+            self.texts.append((name, metal, ((x0 + dx, y0 + dy), (x1 + dx, y1 + dy))))
+
     def add_cell(self, cell, xy, mirror=False):
         """Place another generated cell, mirrored about its x axis (y to -y) when asked."""
         self.subcells.append((cell, tuple(xy)))

@@ -9,7 +9,7 @@ from fractions import Fraction
 from okelay.measure import MeasureError, command
 from okelay.measure.balance import femtofarads, read, totals
 
-CELL = "lo_limiter_fast"
+CELL = "lo_limiter"
 
 
 def figures(path, budgets: dict[str, float], cell: str = CELL):

@@ -153,6 +153,10 @@ SMALL = CascodeMirrorParams()
 LARGE = CascodeMirrorParams(width=10000, cascode_width=20000, bias_resistor_width=1000,
                             input_current=100e-6)
 
+# One device a unit at 1:3, the tail of the first limiter's stages, kept as the
+# mirror's case at a low output voltage (0.2 V)
+HEADROOM = CascodeMirrorParams(ratio=3, width=10000, length=1000, cascode=False)
+
 
 def sizing(params):
     """Print and return the hand figures of the operating point."""

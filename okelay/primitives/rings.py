@@ -3,6 +3,7 @@
 from ..layout.grid import LayoutError
 from ..tech import pcells
 from ..tech.layers import gds_layer
+from ..tech.rules import rule
 
 PTAP_INSET = 90      # ptap1 Metal1 inside its Activ, as the ring draws it
 TIE_LOOP = 290       # Metal1 of a tie loop, kept under the 0.3 um at which M1.e applies
@@ -77,3 +78,60 @@ def _contact_margin(kind, width, length):
     if not contacts:
         raise LayoutError(f"the {kind} PCell draws no contact in a {width} by {length} nm strip")
     return min(min(y0, length - y1) for (_, y0), (_, y1) in contacts)
+
+
+SPARSE_PITCH = 10000  # contact pitch of a sparse tap strip
+SPARSE_END = 400      # first contact from a strip's end
+STRIP_INSET = (160, 90)   # Metal1 inside the Activ, as the kit's tap PCells draw it
+
+
+def tap_strip(cell, box, kind, net, pitch=SPARSE_PITCH):
+    """Draw a tap strip with one row of contacts at a coarse pitch along its centre line.
+
+    Magic's resistance extraction puts a node at every tap contact, so a strip
+    with the kit PCell's dense contact array costs about six resistors a micron
+    of length. A block ring or an inner strip that only ties the substrate or a
+    well needs a contact every few microns, not every 0.34 um."""
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"tap kind {kind!r} is neither ptap nor ntap")
+    (x0, y0), (x1, y1) = box
+    length, width = max(x1 - x0, y1 - y0), min(x1 - x0, y1 - y0)
+    contact = rule("Cnt.a")
+    if width < contact + 2 * STRIP_INSET[1] or length < 2 * SPARSE_END:
+        raise LayoutError(f"the {kind} strip {box} is too small for a contact")
+    cell.rect("Activ", box, net)
+    if kind == "ptap":
+        cell.rect("pSD", ((x0 - 30, y0 - 30), (x1 + 30, y1 + 30)), net)
+        cell.rect("Substrate", box, net)
+    else:
+        cell.rect("NWell", ((x0 - 240, y0 - 240), (x1 + 240, y1 + 240)), net)
+    across, along = (STRIP_INSET[1], STRIP_INSET[0]) if x1 - x0 >= y1 - y0 else STRIP_INSET
+    cell.rect("Metal1", ((x0 + along, y0 + across), (x1 - along, y1 - across))
+              if x1 - x0 >= y1 - y0 else ((x0 + across, y0 + along), (x1 - across, y1 - along)), net)
+
+    # Space the contacts evenly between the end margins
+    count = max(1, (length - 2 * SPARSE_END) // pitch + 1)
+    step = (length - 2 * SPARSE_END - contact) // max(1, count - 1) // 5 * 5 if count > 1 else 0
+    for index in range(count):
+        offset = SPARSE_END + index * step
+        if x1 - x0 >= y1 - y0:
+            middle = (y0 + y1 - contact) // 2 // 5 * 5
+            cell.rect("Cont", ((x0 + offset, middle), (x0 + offset + contact, middle + contact)), net)
+        else:
+            middle = (x0 + x1 - contact) // 2 // 5 * 5
+            cell.rect("Cont", ((middle, y0 + offset), (middle + contact, y0 + offset + contact)), net)
+    return box
+
+
+def sparse_ptap_ring(cell, inner, width=780, net="VSS"):
+    """Draw a closed ptap ring of sparse strips around an inner box, and return its outer box."""
+    (x0, y0), (x1, y1) = inner
+    outer = ((x0 - width, y0 - width), (x1 + width, y1 + width))
+    (ox0, oy0), (ox1, oy1) = outer
+    for box in (((ox0, oy0), (ox1, y0)), ((ox0, y1), (ox1, oy1)), ((ox0, y0), (x0, y1)), ((x1, y0), (ox1, y1))):
+        tap_strip(cell, box, "ptap", net)
+
+    # Close the Metal1 over the corners
+    for box in ring_metal(outer, width, STRIP_INSET[1]):
+        cell.rect("Metal1", box, net)
+    return outer
