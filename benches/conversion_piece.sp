@@ -1,9 +1,9 @@
 conversion_piece: the conversion deck's lower level cut to 20 ns, for timing netlists
 * The circuit, sources, tolerance and step are those of the conversion deck.
-* Only the lower level runs, from the operating point to 20 ns, and nothing
-* is measured: the run's time on one thread is the figure, so that two
-* netlists of the block can be timed side by side on one machine. The IF
-* amplitude at the end is printed as a check that the run did mix.
+* Only the lower level runs, from the operating point to 20 ns. The figure
+* that matters is the run's time on one thread, so that two netlists of the
+* block can be timed side by side on one machine. The swing of each IF pin
+* in the last 10 ns is printed as a check that the run did mix.
 .param flo=1g alo=0.05 frf1=1.01g frf2=1.013333333333g emf=0.0372
 .options reltol=1e-5
 
@@ -28,6 +28,7 @@ ccn cn rfn 20p
 
 .control
 tran 2p 20n 0 2p
-meas tran if_pp_v pp v(ifp,ifn) from=10n to=20n
+meas tran ifp_pp_v pp v(ifp) from=10n to=20n
+meas tran ifn_pp_v pp v(ifn) from=10n to=20n
 .endc
 .end

@@ -5,7 +5,7 @@ import pytest
 
 from okelay.measure import MeasureError, limiter
 
-from test_duty import IDD, VDD, train, transient_time
+from test_duty import IDD, PERIOD, VDD, train, transient_time
 
 
 def write(path, names, time, columns):
@@ -38,3 +38,17 @@ def test_record_of_the_core_bench_fails(tmp_path):
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert limiter.main([str(tmp_path / "limiter.txt")]) == 1
+
+
+def test_switching_charge_of_a_pulse_train(tmp_path):
+    # 0.1 ns pulses of 4 mA on 1.4 mA at both edges of every period: above the
+    # mean of 2.2 mA each pulse carries 3.2 mA for 0.1 ns, 0.64 pC a period
+    time = transient_time(19.5e-9, 26e-9)
+    phase = np.mod(time - 20.2e-9, PERIOD)
+    pulses = ((phase < 0.1e-9) | ((phase >= 0.5e-9) & (phase < 0.6e-9))).astype(float)
+    current = -(IDD + 4e-3 * pulses)
+    columns = [train(time, 50.0, 20.2e-9), train(time, 50.0, 20.7e-9), current]
+    write(tmp_path / "limiter.txt", limiter.COLUMNS, time, columns)
+    charge = limiter.switching_charge(tmp_path / "limiter.txt", VDD)
+    print(f"charge above the mean {charge * 1e15:.1f} fC a period, hand value 640 fC")
+    assert charge == pytest.approx(640e-15, rel=0.02)

@@ -95,3 +95,25 @@ def test_ring_sides_refused_for_a_plain_quad():
 
     with pytest.raises(LayoutError, match="only an isolated quad"):
         switch_quad.ring_sides(switch_quad.SMALL)
+
+
+def test_decoupling_covers_the_switching_charge(block):
+    from okelay.blocks import lo_limiter_fast_sizing as sizing
+
+    drawn = [(name, params) for (cellname, params, _, _), name in zip(block.instances, block.instance_names)
+             if cellname == "cmim"]
+    total = sum(sizing.cmim_box_f(width, length) for width, length in rx_mixer.DECOUPLING.values())
+    print(f"decoupling drawn {drawn}, {total * 1e12:.2f} pF against {sizing.decoupling_f() * 1e12:.2f} pF")
+    assert sorted(name for name, _ in drawn) == sorted(rx_mixer.DECOUPLING)
+    assert total >= sizing.decoupling_f()
+    text = rx_mixer.netlist("rx_mixer", rx_mixer.DEFAULT)
+    for name in rx_mixer.DECOUPLING:
+        assert re.search(rf"^{name} VDD VSS cap_cmim ", text, re.M)
+
+
+def test_hand_decoupling_figure():
+    from okelay.blocks import lo_limiter_fast_sizing as sizing
+
+    # half of 356 fC over 10 % of 1.32 V
+    assert sizing.decoupling_f() == pytest.approx(178e-15 / 0.132, rel=1e-9)
+    assert sizing.cmim_box_f(10000, 10000) == pytest.approx(150e-15 + 1.6e-15, rel=1e-9)

@@ -129,6 +129,11 @@ def layout(name, params=lo_limiter_fast.DEFAULT):
     cell.stack(landing, "Metal1", "Metal5", "VSS")
     cell.pin("VSS", "Metal5", landing)
 
+    # Take VSS up at the ring's top left corner too, for the block's decoupling
+    corner = ((ox0 + 90, oy1 - RING + 90), (ox0 + RING - 90, oy1 - 90))
+    cell.stack(corner, "Metal1", "Metal5", "VSS")
+    cell.label("VSS", "Metal5", corner)
+
     # Run the inputs over the ring to the left edge
     for net in ("LOP", "LON"):
         _, ((lx0, ly0), (lx1, ly1)) = _pin(lower, net)

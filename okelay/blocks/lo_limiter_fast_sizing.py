@@ -44,6 +44,24 @@ PROCESS_VT_V = {"tt": 0.0, "ss": 0.06, "ff": -0.06}
 VT_PER_KELVIN = -1.0e-3
 
 
+# Charge that the block draws above its mean supply current in one LO period,
+# the limiter bench's switching_charge_fc at ff_cold, the largest of the seven
+# corners on the extracted block of 078add2 (ff_hot gave 323 fC, tt 259 fC)
+SWITCHING_CHARGE_C = 356e-15
+DROOP = 0.10                          # of vdd, while the decoupling alone supplies half of it
+
+
+def decoupling_f(vdd=1.32):
+    """Decoupling on VDD that supplies half a period's switching charge within DROOP of vdd."""
+    return SWITCHING_CHARGE_C / 2 / (DROOP * vdd)
+
+
+def cmim_box_f(width_nm, length_nm):
+    """A rectangular cmim, from the same area and perimeter densities."""
+    width, length = width_nm / 1000, length_nm / 1000
+    return CMIM_F_PER_UM2 * width * length + CMIM_F_PER_UM * 2 * (width + length)
+
+
 def budgets(params=limiter.DEFAULT):
     """Wiring budget of every net of the limiter that is not a port, in fF."""
     found = {}
@@ -178,6 +196,8 @@ def main(argv=None):
           f"{inverter_corner_hz(params) / 1e6:.0f} MHz")
     print(f"  rest stacks shift each phase's duty by about {rest_shift_pct(params):.2f} % while the LO runs")
     print(f"  MOS fingers {limiter.fingers(params)}, dummies included")
+    print(f"  decoupling  {decoupling_f() * 1e12:.2f} pF at least, for half of "
+          f"{SWITCHING_CHARGE_C * 1e15:.0f} fC within {DROOP * 100:.0f} % of 1.32 V")
     print()
 
     # Supply current at every corner's supply

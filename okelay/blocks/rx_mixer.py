@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from ..layout import route
 from ..layout.grid import Cell, LayoutError
 from ..rules.needs import Needs
+from ..tech import pcells
 from ..tech.rules import GRID
 from . import lo_limiter_fast, lo_limiter_fast_layout as lo_limiter, ring_mixer
 
@@ -15,6 +16,14 @@ STACK = 1000          # height of the supply via stacks on the mixer's rings
 STRAP_SPACE = 500     # between the VDD and VSS straps
 STRAP = 1000          # Metal5 supply straps
 GAP_STRAP = 600       # VDD strap in the LO gap, above the limiter's VDD stub
+TOP_PAD = 2000        # Metal5 under a TopVia1, TV1.a with TV1.d and TM1.a
+LEAD = 2000           # TopMetal1 from a decoupling top plate to its pad
+PLATE_SPACE = 600     # decoupling plates to other Metal5 of the block
+MIM_MARGIN = 600      # the cmim's Metal5 plate beyond its MIM, MIM.c
+
+# Decoupling on VDD, MIM width and length: one left of the mixer over bare
+# substrate, one over the empty right end of the limiter's ring
+DECOUPLING = {"XCD1": (15000, 50000), "XCD2": (12500, 38000)}
 SUPPLY_GAP = 1000     # mixer's right edge to the VDD strap, and VDD strap to VSS strap
 
 
@@ -43,7 +52,9 @@ def netlist(name, params):
             f".subckt {name} {' '.join(PORTS)}\n"
             "XL LOP LON LOP_D LON_D VDD VSS lo_limiter\n"
             "XM RFP RFN IFP IFN LOP_D LON_D VSS VDD ring_mixer\n"
-            ".ends\n")
+            + "".join(f"{name} VDD VSS cap_cmim w={pcells.um(width)} l={pcells.um(length)}\n"
+                      for name, (width, length) in DECOUPLING.items())
+            + ".ends\n")
 
 
 def _label(cell, port):
@@ -161,6 +172,8 @@ def layout(name, params):
     cell.rect("Metal5", ((lx0, ly0), (vss_x + STRAP, ly1)), "VSS")
     cell.pin("VSS", "Metal5", ((vss_x, ly0), (vss_x + STRAP, ly1)))
 
+    _decoupling(cell, limiter, place(mixer.bbox()), gap, vdd_x)
+
     # Label the ports on the cells' own pins
     for port in ("LOP", "LON"):
         metal, box = _label(limiter, port)
@@ -169,3 +182,59 @@ def layout(name, params):
         metal, box = _label(mixer, port)
         cell.pin(port, metal, place(box))
     return cell
+
+
+
+def _decoupling(cell, limiter, mixer_box, gap, vdd_x):
+    """Draw both decoupling capacitors, bottom plates on VSS and top plates on VDD."""
+    (mixer_left, _), (_, block_top) = mixer_box
+    stubs = [box for box in _shapes(limiter, "VDD", "Metal5") if box[1][1] >= gap[0]]
+    corners = [box for name, metal, box in limiter.texts if name == "VSS" and metal == "Metal5"]
+    if not stubs or len(corners) != 1:
+        raise LayoutError("the limiter lacks its left VDD stub or its top left VSS stack")
+    (_, _), (stub_x1, _) = min(stubs, key=lambda box: box[0][0])
+    (cx0, cy0), (cx1, _) = corners[0]
+
+    # Left of the mixer: the plate stands on the VSS corner, the top plate leads
+    # down to a pad on a strap from the limiter's left VDD stub
+    width, length = DECOUPLING["XCD1"]
+    origin = (cx0 + MIM_MARGIN, gap[1] + PLATE_SPACE + MIM_MARGIN)
+    (px0, py0), (px1, py1) = _place_cap(cell, "XCD1", origin, width, length)
+    if px1 + PLATE_SPACE > mixer_left or py1 > block_top:
+        raise LayoutError(f"the decoupling XCD1 at {(px0, py0), (px1, py1)} does not fit left of the mixer")
+    cell.rect("Metal5", ((cx0, cy0), (cx1, py0 + TOP_PAD)), "VSS")
+    pad = ((px1 + PLATE_SPACE, gap[1] - TOP_PAD), (px1 + PLATE_SPACE + TOP_PAD, gap[1]))
+    cell.rect("Metal5", ((pad[0][0], gap[0]), (stub_x1, gap[1])), "VDD")
+    cell.via("TopVia1", pad, "VDD")
+    (tx0, ty0), (tx1, ty1) = _top_plate(origin, width, length)
+    cell.rect("TopMetal1", ((tx1 - LEAD, pad[0][1]), (tx1, ty0 + LEAD)), "VDD")
+    cell.rect("TopMetal1", ((tx1 - LEAD, pad[0][1]), pad[1]), "VDD")
+
+    # Over the right end of the limiter's ring: the plate abuts the VSS landing, the
+    # top plate leads right to a pad at the foot of the block's VDD strap
+    landing = _label(limiter, "VSS")[1]
+    (lx0, ly0), (_, ly1) = landing
+    width, length = DECOUPLING["XCD2"]
+    origin = (lx0 - MIM_MARGIN - width, (ly0 + ly1 - length) // 2 // GRID * GRID)
+    (px0, py0), (px1, py1) = _place_cap(cell, "XCD2", origin, width, length)
+    (tx0, ty0), (tx1, ty1) = _top_plate(origin, width, length)
+    pad = ((vdd_x + STRAP - TOP_PAD, ty1 - TOP_PAD), (vdd_x + STRAP, ty1))
+    if pad[0][1] < ly1 + PLATE_SPACE:
+        raise LayoutError(f"the decoupling pad at {pad} meets the VSS strap")
+    cell.rect("Metal5", ((vdd_x, pad[0][1]), (vdd_x + STRAP, gap[0] + GRID)), "VDD")
+    cell.via("TopVia1", pad, "VDD")
+    cell.rect("TopMetal1", ((tx1 - LEAD, pad[0][1]), pad[1]), "VDD")
+
+
+def _place_cap(cell, name, origin, width, length):
+    """Place one cmim and return its Metal5 bottom plate."""
+    cell.place_at("cmim", {"w": pcells.um(width), "l": pcells.um(length)}, origin, name=name)
+    (x, y) = origin
+    return (x - MIM_MARGIN, y - MIM_MARGIN), (x + width + MIM_MARGIN, y + length + MIM_MARGIN)
+
+
+def _top_plate(origin, width, length):
+    """TopMetal1 plate of a cmim placed at origin, as the kit draws it."""
+    drawn = pcells.draw("cmim", {"w": pcells.um(width), "l": pcells.um(length)})
+    ((x0, y0), (x1, y1)), = drawn.shapes[(126, 0)]
+    return (origin[0] + x0, origin[1] + y0), (origin[0] + x1, origin[1] + y1)

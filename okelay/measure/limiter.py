@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import sys
 
+import numpy as np
+
 from okelay.measure import duty
 
 RECORD = "limiter.txt"
@@ -15,6 +17,19 @@ def figures(path, vdd):
     yield "duty_pct", values["duty_lop_pct"]
     yield "duty_pct", values["duty_lon_pct"]
     yield from values.items()
+    yield "switching_charge_fc", switching_charge(path, vdd) * 1e15
+
+
+def switching_charge(path, vdd, period=duty.PERIOD):
+    """Charge drawn above the mean supply current in one LO period, over LOP's whole periods.
+
+    The decoupling on VDD must supply it between two edges."""
+    time, vectors = duty.read_wrdata(path, COLUMNS)
+    lop = duty.duty_cycle(time, vectors[COLUMNS[0]], vdd / 2.0, period, name=f"{path}: {COLUMNS[0]}")
+    drawn = duty.SUPPLY_SIGN * vectors[COLUMNS[2]]
+    mean = duty.mean_over(time, drawn, lop.start, lop.stop)
+    excess = duty.mean_over(time, np.clip(drawn - mean, 0.0, None), lop.start, lop.stop)
+    return excess * (lop.stop - lop.start) / lop.cycles
 
 
 def main(argv: list[str] | None = None) -> int:

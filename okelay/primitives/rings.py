@@ -80,7 +80,7 @@ def _contact_margin(kind, width, length):
     return min(min(y0, length - y1) for (_, y0), (_, y1) in contacts)
 
 
-SPARSE_PITCH = 10000  # contact pitch of a sparse tap strip
+SPARSE_PITCH = 10000  # largest contact step; LU.d and LU.d1 allow 6 um of tie beyond a contact
 SPARSE_END = 400      # first contact from a strip's end
 STRIP_INSET = (160, 90)   # Metal1 inside the Activ, as the kit's tap PCells draw it
 
@@ -109,8 +109,8 @@ def tap_strip(cell, box, kind, net, pitch=SPARSE_PITCH):
     cell.rect("Metal1", ((x0 + along, y0 + across), (x1 - along, y1 - across))
               if x1 - x0 >= y1 - y0 else ((x0 + across, y0 + along), (x1 - across, y1 - along)), net)
 
-    # Space the contacts evenly between the end margins
-    count = max(1, (length - 2 * SPARSE_END) // pitch + 1)
+    # Space the contacts evenly between the end margins, never farther apart than the pitch
+    count = -(-(length - 2 * SPARSE_END - contact) // pitch) + 1
     step = (length - 2 * SPARSE_END - contact) // max(1, count - 1) // 5 * 5 if count > 1 else 0
     for index in range(count):
         offset = SPARSE_END + index * step
