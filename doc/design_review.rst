@@ -89,16 +89,18 @@ Findings
        each other and to the converters through capacitors, so that only
        the converters' own offsets move the duty cycle. No correction loop
        is used, and the planted PMOS fault stays visible.
-     - ``tests/test_lo_limiter_sizing.py`` compares the printout with a
+     - The first limiter's tests compared its sizing printout with a
        40-sample schematic Monte Carlo of the input pair (1.36 mV against
-       1.65 mV). ``tests/test_lo_limiter.py`` checks the lengths, the input
-       area and that every later pair input is reached only through a
-       capacitor. The limiter bench on the schematic gives 48.46 % to
+       1.65 mV) and checked the lengths, the input area and that every later
+       pair input is reached only through a capacitor; they went with its
+       generator. The second limiter keeps the capacitor between stages
+       (``tests/test_lo_limiter_fast.py``). The limiter bench on the schematic gives 48.46 % to
        51.37 % over 40 samples at tt (sigma 0.56 %) and 49.91 % to 50.82 %
        over the seven corners, at an earlier commit of the first design
        (LO limiter, section First design, gives the last figures).
-     - Met on the schematic. The layout is open under
-       ``okelay:cell:lo_limiter``.
+     - Closed by the second limiter, whose duty cycle on the extracted
+       block spreads from 48.99 % to 50.17 % over the short form's
+       10 samples (the clean-clone CI run of bc464c4).
    * - 4
      - Isolation margin
      - medium
@@ -422,7 +424,8 @@ keeps the numbering of the project's review record.
        rule check reads that list.
      - ``tests/test_dummies.py`` (every listed dummy is an instance of the
        drawn cell and a dummy line of the netlist, for every primitive
-       cell) and ``tests/test_lo_limiter.py`` for the limiter's own cells.
+       cell) and ``tests/test_lo_limiter_layout.py`` for the limiter's two
+       rows.
        The layout rule check (``tests/test_layout_rules.py``) finds each
        listed dummy by its instance name in the GDS, and the own rows
        ``layout_missing_dummies`` hold the count at 0. The faults
@@ -436,9 +439,8 @@ Review of the block's first drawing
 
 The first drawing of the block was reviewed after it was measured, and the
 plan was changed for the limiter, the CI hour and the tone plan. The rows
-below are those that the second limiter on the schematic and the repairs
-answer. The others (the area, the block's speed, the block against its
-cells, the CI hour and the tone plan) follow with the limiter's layout.
+below are those that the second limiter, its layout, the block redrawn on it
+and the repairs answer.
 
 .. list-table::
    :header-rows: 1
@@ -458,15 +460,55 @@ cells, the CI hour and the tone plan) follow with the limiter's layout.
        samples at tt spread over tens of points of duty, because its layout
        adds 20 fF to 60 fF to every node and each 0.35 um stage then gains
        about 1 at 1 GHz.
-     - A second limiter, ``lo_limiter_fast``: three 0.13 um pairs coupled
-       through cap_cmim, self-biased inverters only behind the gain, a wiring
-       budget on every net, and a layout in signal order with shared rings.
-     - The sizing benches ``fast_sizing`` and ``fast_sizing_twice`` with the
-       budget on every net at seven corners and in 40 samples (LO limiter,
-       section Sizing runs, commit 150d01e); the node budget row and the duty
-       rows after extraction come with the layout.
-     - Met on the schematic; the layout is open under
-       ``okelay:lo_limiter_fast_layout``.
+     - A second limiter: three 0.13 um pairs coupled through cap_cmim,
+       self-biased inverters only behind the gain, a wiring budget on every
+       net, and a layout in signal order in one tap ring.
+     - The sizing benches with the budget at seven corners and in 40 samples
+       (LO limiter, section Sizing runs, commit 150d01e); the node budget row
+       ``limiter_node_budget`` and the duty rows on the extracted block in
+       both forms (LO limiter, sections Node wiring and After extraction).
+     - Closed.
+   * - 21
+     - The block does not fit the area row
+     - high
+     - The first limiter took 20,369 um2 and the block 28,564 um2 against
+       20,000 um2.
+     - The second limiter in one ptap ring with sparse tap strips, 3,681 um2
+       against its budget of 5,000 um2; the mixer placed on the drivers; the
+       decoupling over free space inside the block's box.
+     - The ``area`` row: 7,856.8 um2 (the clean-clone CI run of bc464c4).
+     - Closed.
+   * - 22
+     - The extracted block is too slow for CI
+     - high
+     - The conversion deck took 408 s per 20 ns at 2 ps steps on one core,
+       about 1,020 core-minutes for the short form.
+     - Budgets of 150 MOS fingers and 1,000 resistors for the block, KLU
+       adopted only after a comparison, a table of the short form's runs.
+     - The side-by-side timing: 78.0 s on the new block against 398.6 s on
+       a working copy of b367540, 5.1 times faster; 106 MOS fingers and
+       1,170 resistors. KLU with ``pivrel=0.1`` matched the limiter
+       bench within 0.002 point of duty but put the LO-absent rest state at
+       tt on the other rails, so it is not adopted (Receiver block guide,
+       section Simulation time). The README's CI table holds the seconds per
+       nanosecond.
+     - Open: the resistor budget and the factor of 8 are not met
+       (``okelay:block_resistors``, ``okelay:block_speed``), and conversion
+       and isolation still stand outside CI.
+   * - 23
+     - The block's IIP3 disagrees with its cells
+     - medium
+     - The first block gave +14.1 dBm at -20 dBm; its cells side by side gave
+       +24.9 dBm in a second simulation.
+     - The conversion bench on the extracted block against the extracted
+       limiter and mixer side by side (``conversion_cells``), same plan,
+       level and step, once per design change, with any difference over
+       1 dB traced.
+     - ``conversion`` and ``conversion_cells`` at tt on 206e8f1: -2.5896 dB
+       and -2.5894 dB of gain, +17.78 dBm and +17.98 dBm of IIP3 from the
+       lower level, +25.40 dBm and +25.14 dBm from the upper (Receiver block
+       guide, section Block against its cells).
+     - Closed for this drawing: within 0.26 dB, nothing to trace.
    * - 24
      - Layout changes that no functional check sees
      - low
@@ -476,7 +518,10 @@ cells, the CI hour and the tone plan) follow with the limiter's layout.
        trunk, grows each pair from 10.64 um to 11.04 um and ``rx_mixer`` by
        55 um2 (28,564 to 28,620 um2, from the built bounding boxes). The
        ``vm`` and ``ip`` tracks of the first limiter's drivers swapped moved
-       the duty cycle of ``LOP_D`` at tt by 0.11 point in the draw.
+       the duty cycle of ``LOP_D`` at tt by 0.11 point in the draw. With the
+       first limiter gone, the planted case now swaps the ``ip`` and ``ap``
+       tracks of the second limiter's phases row, which still passes DRC and
+       LVS (kit decks on a patched copy of the limiter).
      - A committed geometry view of every cell, written by ``make build``
        into ``views/geometry/``: for each GDS layer of the flattened cell,
        kit devices included, its shape count, merged area, bounding box and a
@@ -509,14 +554,38 @@ cells, the CI hour and the tone plan) follow with the limiter's layout.
      - ss_cold (gain), tt_cold (rest state) and ff_hot (current) lie outside
        the short form, so a limiter that passes CI can miss at release.
      - The sizing module prints the supply current at every corner and at
-       ff_hot with the budget against a target of 2.5 mA, and the sizing
-       benches run at all seven corners.
-     - ``python -m okelay.blocks.lo_limiter_fast_sizing``; ``fast_sizing``
-       gives 2.39 mA at ff_hot, ``fast_absent`` holds opposite rails at all
-       seven corners and in 40 samples, and 10 samples at each other corner
-       (commit 150d01e). After the layout, the benches on the extracted
-       block at all seven corners are recorded with every change of it.
-     - Met on the schematic; the runs after extraction come with the layout.
+       ff_hot with the budget against a target of 2.5 mA, and every change of
+       the drawn limiter is followed by the limiter and LO-absent benches on
+       the extracted block at all seven corners.
+     - ``python -m okelay.blocks.lo_limiter_fast_sizing``; the seven-corner
+       runs of 206e8f1 (LO limiter, section After extraction):
+       duty cycle 48.96 % (ss_cold) to 50.03 % (ff_hot), supply 1.19 mA to 2.16 mA (ff_hot), and the drive nets with the LO absent at most 1.78 % from their rails (ff_hot) with no crossing.
+     - Closed for the present drawing; repeated with every change of it.
+   * - 27
+     - The CI hour does not add up
+     - high
+     - With the first budgets the block comes to about 4.4 times faster, not
+       8, and conversion, isolation, limiter and the half-width fault alone
+       need about 125 core-minutes.
+     - The resistor budget covers the whole block, KLU counts only once
+       adopted, and the fault runs and the second extraction are in the CI
+       table from the start.
+     - The README's CI table, with seconds per nanosecond measured on the
+       new block: the short form's runs, faults included, come to
+       about 257 core-minutes against 120.
+     - Open: conversion, isolation and the half-width fault wait for a
+       faster block or a shorter plan, which the block's short form still
+       has to settle.
+   * - 28
+     - A shorter tone plan changes what IIP3 measures
+     - medium
+     - Moving from 3.33 MHz to 15 MHz of tone spacing lowers the RF pins'
+       impedance at the difference frequency to about a third.
+     - The 200 ns plan is adopted only after a comparison with the 300 ns
+       plan at tt and ss_hot at both levels, within 0.5 dB.
+     - No bench uses the 200 ns plan: ``conversion`` keeps the 300 ns plan,
+       so the comparison has not been run.
+     - Open until a bench moves to the 200 ns plan.
    * - 29
      - A duty loop could hide the output-PMOS fault
      - medium
@@ -524,11 +593,11 @@ cells, the CI hour and the tone plan) follow with the limiter's layout.
        50.00 %, and its 12 ns filter settled inside the bench's window.
      - The second limiter has no loop. Its rest state is set by a latch and
        a stack that conducts only while both phases sit near mid-rail.
-     - ``tests/faults/output_pmos.patch`` on the second limiter's driver of
-       ``LOP_D``: 44.82 % at tt, 42.66 % at ss_hot and 46.35 % at ff_cold with
-       ``fast_sizing`` (LO limiter, section Output PMOS fault).
-     - Open until the block holds the second limiter and the patch has its
-       ``[[fault]]`` entry (``okelay:fault:output_pmos``).
+     - ``tests/faults/output_pmos.patch``, in layout and netlist alike, with
+       its ``[[fault]]`` entry against ``spec:lo_duty_cycle`` in both forms:
+       ``LOP_D`` at 40.36 % at tt, 35.17 % at ss_hot and 43.62 % at ff_cold
+       in the clean-clone CI run of bc464c4.
+     - Closed.
 
 Parameters that the primitives refuse
 -------------------------------------

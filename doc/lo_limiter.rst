@@ -3,11 +3,11 @@ LO limiter
 
 The limiter squares the 1 GHz LO sine of 100 mV peak differential into two
 complementary rail-to-rail drives for the switch gates of the ring mixer. This
-guide describes the second design, the cell ``lo_limiter_fast``, which exists
-on the schematic. It is sized so that it still works with the wiring that a
-compact layout adds to every node. Until it is drawn, the block ``rx_mixer``
-holds the first design, ``lo_limiter``, whose figures and faults are given in
-section First design at the end.
+guide describes the second design, which the block ``rx_mixer`` holds as its
+cell ``lo_limiter``. It is sized so that it still works with the wiring that a
+compact layout adds to every node, and it is drawn in signal order inside one
+tap ring. The first design, whose generator is removed, is described with its
+figures in section First design at the end.
 
 Three resistively loaded NMOS pairs of 0.13 um amplify the sine. Each hands it
 on to the next through a cap_cmim coupling, so that no stage passes its DC
@@ -37,7 +37,10 @@ Design
 ------
 
 ``okelay.blocks.lo_limiter_fast`` writes the netlist from
-``FastLimiterParams``, whose sizes are in nm. Every device is a kit device.
+``FastLimiterParams``, whose sizes are in nm, and
+``okelay.blocks.lo_limiter_fast_layout`` draws it (section Layout). Every
+device is a kit device. The same netlist stands in ``signoff/rx_mixer.toml``
+as the schematic-only cell ``lo_limiter_fast`` for the sizing benches.
 
 .. list-table:: Devices of ``FastLimiterParams()``
    :header-rows: 1
@@ -50,16 +53,16 @@ Design
      - rppd 1 um by 12 um (3.1 kohm) from each output to VDD
    * - tails
      - three sg13_lv_nmos units of 20 um by 1 um a stage, mirrored from one diode of 10 um by 1 um
-       fed through rppd 0.5 um by 40 um from VDD; a dummy unit at each end of the row
+       fed through rppd 0.5 um by 40 um (two segments of 20 um) from VDD; a dummy unit at each end of the row
    * - common mode
-     - rppd divider 0.5 um by 8 um over 0.5 um by 52 um, 0.87 vdd at ``vcm``
+     - rppd divider 0.5 um by 8 um over 0.5 um by 52 um (four segments of 13 um), 0.87 vdd at ``vcm``
    * - couplings between pairs
      - cap_cmim 8 um (97 fF) in series, rppd 0.5 um by 20 um (10.4 kohm) from ``vcm`` to the next input;
        the LO inputs are biased through the same resistors
    * - coupling into the inverters
      - cap_cmim 11 um (183 fF)
    * - self-biased inverters
-     - 3 um and 6 um (0.13 um), rppd 0.5 um by 40 um (20.8 kohm) from output to input
+     - 3 um and 6 um (0.13 um), rppd 0.5 um by 40 um (20.8 kohm, two segments of 20 um) from output to input
    * - decision inverters
      - 2 um and 4 um
    * - latch
@@ -74,6 +77,13 @@ Design
      - 1 um NMOS and 3 um PMOS at each end
 
 The limiter holds 70 MOS fingers, dummies included, against a budget of 80.
+A resistor longer than 20 um is written as equal segments in series
+(``Rppd.segments``), so that every body fits the rows of the layout. The
+joins between segments are nets of their own (``rref_1``, ``rv2_1`` to
+``rv2_3``, ``rfp_1`` and ``rfn_1``). With the segments, ``fast_sizing`` gave
+49.84 % and 50.18 % at tt, 50.06 % and 50.50 % at ss_cold and 2.37 mA at
+ff_hot on commit df693c1, against 49.83 %, 50.55 % and 2.39 mA with the
+straight bodies of commit 150d01e.
 
 The gain pairs use the shortest gate, because each stage is AC-coupled to the
 next and no offset of a pair reaches the duty cycle. Gain per femtofarad is
@@ -190,8 +200,9 @@ form with twice the budget on every net. At ss_cold, the corner with the
 least gain, the limiter toggles with 20 fF on every signal net and stops near
 25 fF in the design study on a working copy, so twice a 10 fF budget keeps
 only that margin. The layout must therefore keep every signal net within
-10 fF of extracted wiring, and the node budget row that comes with the layout
-prints each net's figure against its budget.
+10 fF of extracted wiring, and the node budget row prints each net's figure
+against its budget (section Node wiring). A join between two segments of a
+resistor gets 50 fF, as the bias nets do.
 
 The capacitors live only in the sizing benches. The command
 ``okelay.measure.budget`` reads the schematic netlist that signoff gives,
@@ -379,34 +390,193 @@ are those of ``GROUPS`` in the same module.
 Their sum in quadrature, 0.34 % for ``LOP_D``, is the sigma of the whole run.
 The couplings keep the pairs out of the duty cycle, as designed, and the
 decision with its latch contributes most. The kit draws mismatch once a
-device instance, so each gain pair side counts as two units here, and the
-extracted layout will draw it once a finger.
+device instance, so each gain pair side counts as two units here. The
+extracted layout draws it once a finger, which for these single-finger units
+is the same.
+
+Layout
+------
+
+``okelay.blocks.lo_limiter_fast_layout`` places two rows, drawn by
+``lo_limiter_fast_gain`` and ``lo_limiter_fast_phases``, into one cell and
+draws one ptap ring around both. The rows are merged flat, so that the text
+of every inner net reaches the extraction, which reads only the top cell.
+The cell is 60.8 um by 60.5 um (3,681 um2, against a budget of 5,000 um2).
+
+.. list-table:: Floorplan, bottom to top
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - gain section, tail row
+     - ``XTD0``, ``XMREF``, the nine tails and ``XTD1``, 20 um tall, each stage's middle tail turned round
+       so that drains face drains; a column of 20 um resistors at each end (reference, input and stage 2
+       bias on the left, stage 3 bias and feedback on the right)
+   * - gain section, upper band
+     - the divider column, then each stage's ABBA pair with its end dummies over an inner ptap strip, its
+       two loads beside it; the coupling capacitors of each stage over its devices, P above N
+   * - channel
+     - Metal2 jogs from the gain section's ``ip``, ``in``, ``ap`` and ``an`` stubs to the phases row
+   * - phases row
+     - four Metal3 tracks, a ptap rail, the NMOS row, the PMOS row and an ntap rail; from the axis
+       outward the rest stack, latch, decision, self-biased, pre-driver and driver inverters and a dummy
+       pair, the right half the mirror image of the left with every p net swapped for its n net
+   * - ring
+     - ptap, 0.78 um wide, 1 um from the rows; the drive risers and two VDD stubs cross it on Metal5
+
+Signal nets stay on Metal1 to Metal3 within their stage, and the channel
+tracks carry bias and supply only. The two drive outputs leave the phases row
+on 1 um Metal5 risers, mirror images about its axis, which is the block's
+axis for the mixer. The phases row is centred between the gain section's
+``ip`` and ``in`` stubs, so that the two phases' joins are mirror images too.
+
+Every tap strip of the limiter, its ring included, is drawn by
+``rings.tap_strip`` with one row of contacts at most 10 um apart rather than
+the kit PCell's contact every 0.34 um. Magic's resistance extraction puts a
+node at every tap contact, and the kit's latch-up rules (LU.d and LU.d1) allow
+6 um of tie beyond a contact. On the first drawing of this layout the dense
+strips gave 967 resistors, 604 of them on ``VSS``. Sparse strips brought
+that to 703 with contacts up to 11.8 um apart, and to 765 once every step was
+held within 10 um. The count is now set by the terminals of the devices on
+``VSS`` (118 of them), each of which Magic joins to the net with resistors of
+its own. Contacts 20 um apart fail LU.d and LU.d1 and saved only 57 more.
+
+.. list-table:: Budgets of the drawn limiter
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Drawn
+   * - MOS fingers
+     - 80
+     - 70
+   * - area
+     - 5,000 um2
+     - 3,681 um2
+   * - extracted resistors
+     - 500
+     - 765, not met
+   * - resistors of the block, mixer included
+     - 1,000
+     - 1,170, not met
+   * - MOS fingers of the block
+     - 150
+     - 106
+
+The resistor counts come from Magic's extraction in the clean-clone CI run of bc464c4. The
+resistor budgets are not met, and ``signoff/pending`` holds them.
+
+Node wiring
+-----------
+
+The ``node_budget`` bench of both forms reads the extracted limiter and
+prints each inner net's wiring capacitance to every other net, devices left
+out, against its budget. The row ``limiter_node_budget`` holds the largest
+excess at or below 0 fF. The signal nets in the clean-clone CI run of bc464c4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring, fF
+   * - ``t1``, ``t2``, ``t3``
+     - 9.63, 9.40, 9.53
+   * - ``s1p`` to ``s3n``
+     - 6.29 to 7.02
+   * - ``g2p`` to ``g3n``
+     - 5.95 to 7.29
+   * - ``ip``, ``in``
+     - 9.90, 9.75
+   * - ``ap``, ``an``
+     - 8.40, 7.79
+   * - ``dp``, ``dn``
+     - 8.41, 8.37
+   * - ``ep``, ``en``
+     - 5.66, 5.61
+   * - ``xr``
+     - 0.34 (budget 5 fF)
+
+About two thirds of each tail node's capacitance is the kit PCell's own 20 um
+source and drain strips, which no layout removes. ``ip`` and ``in`` come
+closest to their budget, because their stubs climb the whole upper band next
+to those of ``ap`` and ``an``. The stubs are 0.2 um wide for that reason: at
+0.3 um ``ip`` reached 10.05 fF.
+
+After extraction
+----------------
+
+The limiter bench (the block) and the LO-absent bench (the extracted limiter
+driving the extracted ring mixer) ran on the full form's seven corners with
+``signoff sim`` on commit 206e8f1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``LOP_D``, %
+     - ``LON_D``, %
+     - Supply, mA
+     - LO absent, % from the rails
+   * - tt
+     - 49.42
+     - 49.50
+     - 1.52
+     - 0.94
+   * - tt_cold
+     - 49.47
+     - 49.53
+     - 1.51
+     - 0.87
+   * - tt_hot
+     - 49.61
+     - 49.73
+     - 1.59
+     - 1.30
+   * - ss_cold
+     - 48.96
+     - 49.17
+     - 1.19
+     - 0.82
+   * - ss_hot
+     - 49.45
+     - 49.55
+     - 1.22
+     - 0.93
+   * - ff_cold
+     - 49.59
+     - 49.66
+     - 1.95
+     - 1.60
+   * - ff_hot
+     - 49.84
+     - 50.02
+     - 2.16
+     - 1.78
+
+No corner crossed vdd/2 with the LO absent. In the short form's 10 samples
+at tt the duty cycle spread from 48.99 % to 50.17 % and the LO-absent
+distance from the rails stayed within 1.19 % (the clean-clone CI run of bc464c4). The first
+limiter spread from 33.7 % to 65.1 % in the same bench.
 
 Output PMOS fault
 -----------------
 
-``tests/faults/output_pmos.patch`` puts the PMOS of the driver of ``LOP_D`` at
-a quarter of its width (3.25 um in 2 fingers). Applied to a copy of commit
-150d01e and run with ``fast_sizing``, it moved the duty cycle of ``LOP_D`` to
-44.82 % at tt (from 49.83 %), 42.66 % at ss_hot (from 50.04 %) and 46.35 % at
-ff_cold (from 49.78 %). ``LON_D`` stayed within 0.03 point. The limiter has no
-correction loop to hide it, so the ``lo_duty_cycle`` row will catch it once
-the block holds this limiter and the patch gets its ``[[fault]]`` entry.
+``tests/faults/output_pmos.patch`` keeps one of the four fingers of the PMOS
+that drives ``LOP_D`` (3.25 um of 13 um), in the netlist and the layout alike,
+so that the fault copy still passes LVS. Its ``[[fault]]`` entry in both forms
+must fail ``spec:lo_duty_cycle``. In the clean-clone CI run of bc464c4 it moved ``LOP_D`` to 40.36 % at tt, 35.17 % at ss_hot and 43.62 % at ff_cold, so the fault is caught.
 
-What remains
-------------
-
-The limiter is not drawn yet, so it has no DRC, LVS or extraction, and its
-node budget row does not exist. ``signoff/pending`` holds it under
-``okelay:lo_limiter_fast_layout``. The layout has to keep every signal net
-within its 10 fF, which a layout in signal order with shared rings is meant to
-allow.
+On the schematic with the wiring budget, an earlier form of the patch (3.25 um
+in two fingers) moved ``LOP_D`` to 44.82 % at tt (from 49.83 %), 42.66 % at
+ss_hot and 46.35 % at ff_cold with ``fast_sizing`` on commit 150d01e, and
+``LON_D`` stayed within 0.03 point. The limiter has no correction loop to hide
+it.
 
 First design
 ------------
 
-The first limiter, ``lo_limiter``, is the one that the block holds today.
-Three resistively loaded pairs of 0.35 um with 200 uA tails fed two
+The first limiter was drawn at commit b367540 and its generator was removed
+when the block was redrawn on the second. Three resistively loaded pairs of 0.35 um with 200 uA tails fed two
 mirror-loaded converters, each coupled into a CMOS inverter held at its
 threshold by a replica, followed by cross-coupled pairs and two buffers a
 phase. Every stage was AC-coupled, and every primitive sat in its own tap

@@ -2,7 +2,7 @@
 
 okelay is a Python library of IHP SG13G2 layout primitives placed on a laygo2 template-and-grid flow, and the receiver blocks built from them. Every layout and every netlist comes from the same Python parameter object, and every cell is judged against the locked specification in `signoff/`.
 
-The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. The ring mixer with its RC load and every primitive at two sizes are drawn, DRC- and LVS-clean, and meet their own rows, except the row of the first limiter's tail mirror at its lowest drain voltage. The first LO limiter is drawn and extracted, but after extraction it does not toggle at ss_hot and its duty cycle spreads too far in the samples at tt, so the block's duty and LO-absent rows stand open in `signoff/pending`. A second limiter, `lo_limiter_fast`, meets its sizing targets on the schematic with a wiring budget on every net, and it replaces the first once it is drawn. Nothing is signed off yet, because every configuration still ends in SIGNOFF OPEN.
+The first block is a double-balanced passive ring mixer with its LO limiter, for a 1 GHz LO and a 10 MHz IF. The ring mixer with its RC load, the LO limiter and every primitive at two sizes are drawn, DRC- and LVS-clean, and meet their own rows, except the row of a tail mirror at its lowest drain voltage. The block `rx_mixer` holds the second limiter, drawn for speed in one tap ring, and meets its duty, supply, LO-absent and area rows after extraction in the short form. Its conversion and isolation rows run only in the full form, because the extracted block does not fit them into CI's hour yet, so they stand in `signoff/pending`. Nothing is signed off yet, because every configuration still ends in SIGNOFF OPEN.
 
 ## Setting up
 
@@ -13,7 +13,7 @@ bash .ci/install
 make check
 ```
 
-`make check` takes about 20 minutes on two cores (1,286 s for the whole of `.ci/run` on a clean clone of a2ec1e7, installs included). `make signoff-full` runs the full form, whose conversion and isolation rows on the present block need far more: at the times of the Receiver block guide, section Simulation time, 14 conversion runs (seven corners, two levels) of about 3.5 hours each at 2 ps steps and 40 isolation runs of about 24 minutes come to about 4,000 core-minutes, some nine hours on eight cores. The block redrawn on the second limiter is meant to cut that by about eight times.
+`make check` takes about 10 minutes on two cores (560 s for the whole of `.ci/run` on a clean clone of bc464c4, installs included). `make signoff-full` runs the full form, whose conversion and isolation rows need far more: at the seconds per nanosecond of section CI, 14 conversion runs (seven corners, two levels) of about 22 minutes each at 2 ps steps and 40 isolation runs of about 4.5 minutes come to about 490 core-minutes.
 
 `.ci/install` installs the Debian packages it needs and a Python 3.11 environment in `.venv` with klayout, laygo2 0.6.9, numpy and pytest from PyPI.
 
@@ -55,12 +55,12 @@ The limits files are copies of the locked specification and are never edited her
 | `diff_pair_large` | the same at 16 um per side | primitives |
 | `cascode_mirror_small` | a self-biased low-voltage sg13_lv_nmos cascode sink, 50 uA in and 150 uA out | primitives |
 | `cascode_mirror_large` | the same at twice the width and current | primitives |
-| `lo_limiter` | the LO limiter: three gain pairs with their loads and coupling capacitors, two converters, five tails and the mirrored CMOS drivers, placed in rows and routed in channels | rx_mixer, rx_mixer_ci |
-| `rx_mixer` | the block: `ring_mixer` mirrored onto `lo_limiter`, its LO trunks facing the limiter's drive risers, with `VDD` and `VSS` joined over Metal5 and TopMetal1 | rx_mixer, rx_mixer_ci |
-| `lo_limiter_tail` | the limiter's tail mirror, one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
-| `lo_limiter_fast` | the second LO limiter, on the schematic only: three resistively loaded 0.13 um pairs coupled through cap_cmim, a self-biased inverter, a decision, a pre-driver and a driver inverter in each phase, a latch between the decisions and a rest-state stack (70 MOS fingers) | rx_mixer (sizing benches) |
+| `lo_limiter` | the LO limiter: three resistively loaded 0.13 um pairs coupled through cap_cmim, a self-biased inverter, a decision, a pre-driver and a driver inverter in each phase, a latch between the decisions and a rest-state stack (70 MOS fingers), drawn as a gain section and a phases row inside one ptap ring (3,681 um2) | rx_mixer, rx_mixer_ci |
+| `rx_mixer` | the block: `ring_mixer` mirrored onto `lo_limiter`, its LO trunks facing the limiter's drive risers, with `VDD` and `VSS` brought down the mixer's right side on Metal5 and 1.85 pF of cap_cmim decoupling on `VDD` | rx_mixer, rx_mixer_ci |
+| `lo_limiter_tail` | a tail mirror of the first limiter, kept as the mirror primitive's case at a low output voltage: one sg13_lv_nmos of 10 um by 1 um per unit in one row with dummies, 68 uA in and 200 uA out | primitives |
+| `lo_limiter_fast` | the limiter's netlist under its own name, on the schematic only, for the sizing benches | rx_mixer (sizing benches) |
 
-Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the limiter's tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the second limiter's design and sizing runs with the first limiter's figures before and after extraction (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
+Every cell with a layout is DRC-clean in the kit's deck, matches its schematic in LVS with sizes, and is extracted with resistance. `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN, because the own row of the tail mirror at its lowest drain voltage is not met, as `signoff/pending` says. The guides in `doc/` describe the switch quad (Switch quad), the ring mixer and its measured figures (Ring mixer), the limiter's design, sizing runs, layout and figures after extraction, with the first limiter's history (LO limiter), the NBL guard ring and the layout rule check (Guard ring), the block's top cell (Receiver block), and the findings of the design review with the tests that cover them (Design review).
 
 ## Using the library from Python
 
@@ -155,10 +155,13 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `pair_small`, `pair_large` | differential pairs | `offset_mv` | printed by the deck |
 | `mirror_small`, `mirror_large` | cascode mirrors | `ratio_error_pct` | printed by the deck |
 | `mixer_core` | `ring_mixer` with an ideal LO | `gain_db`, `gain_emf_db`, `iip3_dbm` at two levels, `im3_slope`, `lo_if_gate_db` | `okelay.measure.mixer_core` on `okelay.measure.spectrum` |
-| `limiter_core` | `lo_limiter` driving the gates of `ring_mixer` (full form, for `make stage-mc`) | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
-| `limiter` | `rx_mixer`, LO alone, RF pins through 20 pF to 50 ohm | `duty_pct` of `LOP_D` and `LON_D` at the top cell's labels, `idd_ma` | `okelay.measure.limiter` on `okelay.measure.duty` |
+| `limiter_core` | the extracted `lo_limiter` driving the gates of the extracted `ring_mixer` (full form, for probing) | `duty_pct` for each phase, `idd_ma` | `okelay.measure.duty` |
+| `limiter` | `rx_mixer`, LO alone, RF pins through 20 pF to 50 ohm | `duty_pct` of `LOP_D` and `LON_D` at the top cell's labels, `idd_ma`, `switching_charge_fc` (charge drawn above the mean current in one LO period, which sizes the decoupling) | `okelay.measure.limiter` on `okelay.measure.duty` |
 | `conversion` | `rx_mixer`, LO sine and two RF tones at two levels 10 dB apart (full form only) | `gain_db`, `gain_emf_db`, `input_dbm` and `iip3_dbm` for each level, `im3_slope` | `okelay.measure.conversion` |
 | `isolation` | `rx_mixer`, LO alone, RF pins through 20 pF to 50 ohm (full form only) | `lo_if_db`, `lo_pin_mv`, `if_lo_uv`, `rf_drift_uv`; the run fails when the RF pins' differential DC moves by more than 7.9 uV over its window | `okelay.measure.isolation` |
+| `conversion_cells` | the extracted `lo_limiter` and `ring_mixer` side by side, with the stimulus of `conversion` (full form, no row reads it) | as `conversion` | `okelay.measure.conversion` |
+| `conversion_piece` | `conversion`'s lower level cut to 20 ns, for timing netlists side by side (full form, no row reads it) | `ifp_pp_v`, `ifn_pp_v` | printed by the deck |
+| `node_budget` | the extracted netlist of `lo_limiter` | each inner net's wiring capacitance and `largest_excess_ff` over the budgets of `okelay.blocks.lo_limiter_fast_sizing` | `okelay.measure.node_budget` |
 | `drive_load` | the extracted netlist of `lo_limiter` | wiring capacitance of `LOP_D` and `LON_D` and their difference, in fF | `okelay.measure.drive_load` |
 | `lo_absent` | the same with the LO at 0 V | `rail_error_pct` (the drive nets' distance from opposite rails), `crossings` | `okelay.measure.lo_absent` |
 | `tail_headroom` | `lo_limiter_tail` with its output at 0.2 V | `ratio_error_pct` | printed by the deck |
@@ -168,7 +171,7 @@ Benches are plain ngspice decks in `benches/`. `signoff` supplies the models, th
 | `layout_rules` | the GDS of every cell of the configuration, and the extracted netlist of one | `ring_faults` (rings that a cell's parameters ask for and that are missing, open or do not enclose every device), `missing_dummies`, `unmatched_devices` (gates, rppd bodies and MIM plates in the GDS against the kit devices of the extracted netlist) | `okelay.rules` |
 | `balance`, `balance_wide` | the extracted netlist of `ring_mixer` or `ring_mixer_wide` | LO-to-IF coupling, differential and common, and the wiring capacitance imbalance of the IF, RF and LO pairs, in fF | `okelay.measure.balance` |
 
-The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices. A cell drawn with `ring=False` names no ring of its own but the kind that must enclose it from above (`enclosed_by`), and the check looks for that ring in the flattened top cell around every placement of the cell, so a block whose shared ring is missing or open counts a ring fault for each cell inside it, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they need several times CI's hour on two cores (Receiver block guide, section Simulation time). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`. The four `fast_` benches size the second limiter before it is drawn. Each is a command that copies the schematic netlist that signoff gives, adds a capacitor from every inner net to VSS at the net's wiring budget (`okelay.blocks.lo_limiter_fast_sizing.budgets`), and runs its deck in `benches/` on one thread. No row reads them, so run them with `signoff sim signoff/rx_mixer.toml fast_sizing --schematic`, adding `--corner` or `--samples 40` as needed (LO limiter guide, section Sizing runs).
+The balance and drive-load benches run as commands on the extracted netlist, once, because no corner changes it, and own rows hold each figure to 1 fF. The layout rule check runs once as a command on the GDS, because RC extraction and LVS cannot see an open guard ring or a missing dummy, and own rows hold its counts at 0. signoff takes a command's figures only when it reads the extracted netlist, so the check also compares the devices it found in the GDS of the bench's cell with those of that netlist. Each module's `needs(name, params)` gives, for every GDS cell it draws, the dummies that its parameter object lists and the kind of ring (ptap, ntap or NBL) that must enclose its devices. A cell drawn with `ring=False` names no ring of its own but the kind that must enclose it from above (`enclosed_by`), and the check looks for that ring in the flattened top cell around every placement of the cell, so a block whose shared ring is missing or open counts a ring fault for each cell inside it, and `okelay.layout.gds.write` stores each device's instance name as GDS property 126 so that the check can find the dummies by name. Own rows hold the `lo_absent` figures on the extracted limiter at every corner and in every sample. The node budget bench runs the same way on the extracted limiter, and its own row holds the largest excess of a net's wiring over its budget at or below 0 fF. The locked rows read `limiter` on the whole extracted block in both forms; `conversion` and `isolation` stand only in the full form, `signoff/rx_mixer.toml`, because on the extracted block they still need more than CI's hour on two cores (section CI). `mixer_core` is read by no row of the specification, so `signoff run` skips it. Run it with `signoff sim signoff/rx_mixer_ci.toml mixer_core`. The four `fast_` benches size the limiter on its schematic. Each is a command that copies the schematic netlist that signoff gives, adds a capacitor from every inner net to VSS at the net's wiring budget (`okelay.blocks.lo_limiter_fast_sizing.budgets`), and runs its deck in `benches/` on one thread. No row reads them, so run them with `signoff sim signoff/rx_mixer.toml fast_sizing --schematic`, adding `--corner` or `--samples 40` as needed (LO limiter guide, section Sizing runs).
 
 ## Tests
 
@@ -178,7 +181,7 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | --- | --- |
 | `quad_m1_single_via.patch`: one Via1 row on the source strips of switch M1 | `spec:quad_small_ron_spread` |
 | `half_width_switch.patch`: switch M1 at half width in layout and netlist | `spec:lo_if_isolation`, once the block's isolation bench runs in CI |
-| `output_pmos.patch`: the PMOS of the second limiter's driver of `LOP_D` at a quarter of its width | `spec:lo_duty_cycle`, once the block holds the second limiter |
+| `output_pmos.patch`: the PMOS of the limiter's driver of `LOP_D` at a quarter of its width (one finger of four), in layout and netlist alike | `spec:lo_duty_cycle` |
 | `if_riser_on_ifn.patch`: the Metal5 feed of the upper `IFP` bar of the IF load runs on over the `IFN` trunk | `spec:if_pair_balance` of the block's configurations, and is missed (listed in `signoff/pending`) |
 | `if_short.patch`: a TopMetal1 strap joins the upper `IFN` and `IFP` bars of the IF load | `lvs:ring_mixer` |
 | `contact_spacing.patch`: one Via4 cut of an IF feed moved 200 nm towards its neighbour | `drc:ring_mixer` |
@@ -186,32 +189,44 @@ The balance and drive-load benches run as commands on the extracted netlist, onc
 | `dummy_row_removed.patch`: the left dummy column of the switch quad left out | `spec:layout_missing_dummies` of the primitives |
 | `cap_dummy_removed.patch`: one corner dummy of the plain capacitor array left out | `spec:layout_missing_dummies` of the primitives |
 | `gate_riser_moved.patch`: the Metal3 gate riser of every `diff_pair` unit drawn 200 nm higher, past its Metal4 trunk | the geometry views of `diff_pair_small` and `diff_pair_large` in `tests/test_views.py`; missed by every sign-off check |
-| `driver_tracks_swapped.patch`: the `vm` and `ip` tracks of the first limiter's drivers swapped | the geometry view of `lo_limiter` in `tests/test_views.py`; missed by every sign-off check |
+| `driver_tracks_swapped.patch`: the `ip` and `ap` tracks of the limiter's phases row swapped | the geometry view of `lo_limiter` in `tests/test_views.py`; missed by every sign-off check |
 
 `make build` also writes a geometry view of every cell with a layout into `views/geometry/`, one text file a cell, generated by `okelay.views.geometry`. Each line gives one GDS layer of the flattened cell, kit devices included, with its shape count, merged area, bounding box and a sha256 hash of its sorted shapes. The views are committed, so that a layout change shows in review even when no functional check sees it. `tests/test_views.py` rebuilds every view and names the cell, layer and fields that differ, and `make check` fails when the build has changed a committed view. When you change a layout on purpose, run `make build` and commit the views with the change. The view comparison fails on every geometry change, intended or not, so it is a regression guard and not a functional check. The last two faults above are the two survivors of the second review's random draw, which keep every connection and every measured figure, and only the views catch them (`tests/test_views.py` applies each to a copy).
 
 The ring mixer's interleaved IF capacitor array lists no dummy (a 2 by 4 checkerboard gives `IFP` and `IFN` equal edges), so the fault that removes one of its listed dummies has nothing to remove there. The plain array `cmim_array_small`, which lists its ring of dummies, carries that fault instead.
 
-The half-width and output PMOS patches were applied to copies of the project for the figures in the Ring mixer and LO limiter guides. Their `[[fault]]` entries are not written yet: the half-width switch waits for the isolation bench to fit CI, and the output PMOS for the block to hold the second limiter. `tests/test_faults.py` checks that every patch still applies to the sources.
+The half-width patch was applied to a copy of the project for the figures in the Ring mixer guide. Its `[[fault]]` entry is not written yet, because it waits for the isolation bench to fit CI. `tests/test_faults.py` checks that every patch still applies to the sources.
 
 ## CI
 
 `.ci/run` runs `.ci/install`, then `make check`, then prints `signoff/pending`. It fails when the tests or any sign-off run fail, and it works with an empty HOME.
 
-Times measured on 2026-12-24 from `.ci/run` on a clean clone of commit a2ec1e7, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
+Times measured on 2026-12-24 from `.ci/run` on a clean clone of commit bc464c4, pinned to two cores (`taskset -c 0,1`) with HOME empty and the locked specification beside it. The sign-off steps are the times that `signoff run` prints for each check of `signoff/primitives.toml` and then `signoff/rx_mixer_ci.toml`, which overlap within one run.
 
 | Step | Time |
 | --- | --- |
-| Unit tests | 102 s |
-| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 12 s and 12 s |
-| LVS | 11 s and 3 s |
-| Extraction with resistance | 13 s and 18 s |
-| Primitive benches at seven corners, the layout rule check; balance, drive load, layout rule check, the block's limiter bench and the LO-absent bench with their samples | 29 s and 1,056 s |
-| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed) | 31 s and 42 s |
-| `.ci/run` whole | 1,286 s (21.4 min) |
+| Unit tests | 96 s |
+| DRC, kit deck, fourteen primitive cells; `ring_mixer`, `lo_limiter` and `rx_mixer` | 12 s and 9 s |
+| LVS | 9 s and 1 s |
+| Extraction with resistance | 13 s and 4 s |
+| Primitive benches at seven corners, the layout rule check; balance, drive load, node budget, layout rule check, the block's limiter bench and the LO-absent bench with their samples | 28 s and 289 s |
+| Planted faults (Ron spread and two dummies; IF short, contact spacing, guard ring, moved IF feed, output PMOS) | 24 s and 96 s |
+| `.ci/run` whole | 560 s (9.3 min) |
 
-Nearly all of it is the 26 simulations of the extracted block and the extracted limiter: 13 of the block's limiter bench (95 s to 107 s each) and 13 of the LO-absent bench on the extracted limiter driving the extracted ring mixer (49 s to 61 s each), two at a time, as the run folders of that CI run give them. The same benches took 131 s to 187 s and 99 s to 137 s in the run of d40aa49 on the machine of that session, so part of the difference is the machine. The second limiter's sizing benches are not in CI, because no row reads them.
+Each of the 13 runs of the block's limiter bench took 30 s to 35 s and each of the 13 LO-absent runs 9 s to 11 s, two at a time, as the run folders of that CI run give them. The first block took 95 s to 107 s and 49 s to 61 s for the same runs in the clean-clone run of a2ec1e7.
 
-The block's figures in that run are those of the first limiter, whose design has not changed since b367540: `limiter` gave 49.43 % and 49.18 % at tt (1.91 mA), 51.36 % and 50.57 % at ff_cold (2.42 mA), no toggling at ss_hot, and 33.7 % to 65.1 % over its 10 samples; `lo_absent` put the drive nets 0.89 % from their rails at tt and 1.47 % at ff_cold, 87.6 % with one crossing at ss_hot, and every sample within 0.92 % with no crossing. In the run of commit 1968021 just before, on the same design, sample 10 of `lo_absent` lay 98.7 % from its rails with two crossings, so its two sample rows stay in `signoff/pending`.
+The short form's simulation, with every run that CI will hold once the first release is built, comes to the sum below at the seconds per nanosecond measured on the block of the second limiter with the default solver. KLU is not counted, because it is not adopted (Receiver block guide, section Simulation time).
 
-The block's conversion and isolation benches are not in CI, because on the extracted block they need several times its hour (Receiver block guide, section Simulation time).
+| Runs | Count | Length | Seconds per ns | Core-minutes | Source of the rate |
+| --- | --- | --- | --- | --- | --- |
+| conversion, two levels at three corners | 6 | 340 ns | 3.9 | 133 | `conversion_piece` at tt, 78.0 s for 20 ns, commit 078add2 |
+| isolation, three corners and 10 samples | 13 | 110 ns | 2.45 | 58 | `isolation` at tt, 270 s, commit 206e8f1 |
+| limiter, three corners and 10 samples | 13 | 26 ns | 1.3 | 7 | the CI run of bc464c4 |
+| LO absent, three corners and 10 samples | 13 | 40 ns | 0.25 | 2 | the CI run of bc464c4 |
+| half-width switch fault (the isolation row alone) | up to 11 | 110 ns | 2.45 | 49 | as isolation |
+| output PMOS fault (the duty row alone) | 3 | 26 ns | 1.3 | 2 | the CI run of bc464c4 |
+| the project's netlist, coupling and balance only | 1 | no simulation | | | not built yet |
+| primitives and unit tests | | | | 6 | the CI run of bc464c4 (about 3 minutes on two cores) |
+| total | | | | about 257 | against 120 |
+
+The conversion, isolation and half-width fault runs alone need about 240 core-minutes, so they stay in the full form and their rows in `signoff/pending`. The block is 5.1 times faster than the first one, short of the factor of 8 that the plan's budgets aimed at (Receiver block guide, section Simulation time).
