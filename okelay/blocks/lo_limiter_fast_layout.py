@@ -63,7 +63,7 @@ def layout(name, params=lo_limiter_fast.DEFAULT):
     (_, _), (_, gain_top) = lower.bbox()
 
     # Centre the phases row between the gain section's ip and in stubs
-    stubs = {net: _moved(_pin(lower, net)[1], (0, 0)) for net in ("ip", "in", "ap", "an")}
+    stubs = {net: _pin(lower, net)[1] for net in ("ip", "in", "ap", "an")}
     axis = (stubs["ip"][0][0] + stubs["in"][1][0]) // 2 // GRID * GRID
     row = gain_top + ROW_GAP
     offset = (axis, row)

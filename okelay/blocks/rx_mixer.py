@@ -184,7 +184,6 @@ def layout(name, params):
     return cell
 
 
-
 def _decoupling(cell, limiter, mixer_box, gap, vdd_x):
     """Draw both decoupling capacitors, bottom plates on VSS and top plates on VDD."""
     (mixer_left, _), (_, block_top) = mixer_box

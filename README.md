@@ -229,4 +229,4 @@ The short form's simulation, with every run that CI will hold once the first rel
 | primitives and unit tests | | | | 6 | the CI run of bc464c4 (about 3 minutes on two cores) |
 | total | | | | about 257 | against 120 |
 
-The conversion, isolation and half-width fault runs alone need about 240 core-minutes, so they stay in the full form and their rows in `signoff/pending`. The block is 5.1 times faster than the first one, short of the factor of 8 that the plan's budgets aimed at (Receiver block guide, section Simulation time).
+The conversion, isolation and half-width fault runs alone need about 240 core-minutes, so they stay in the full form and their rows in `signoff/pending`. The block is 5.1 times faster than the first one, short of the factor of 8 that the block's resistor and finger budgets aimed at (Receiver block guide, section Simulation time).
