@@ -49,6 +49,6 @@ def test_switching_charge_of_a_pulse_train(tmp_path):
     current = -(IDD + 4e-3 * pulses)
     columns = [train(time, 50.0, 20.2e-9), train(time, 50.0, 20.7e-9), current]
     write(tmp_path / "limiter.txt", limiter.COLUMNS, time, columns)
-    charge = limiter.switching_charge(tmp_path / "limiter.txt", VDD)
+    charge = dict(limiter.figures(tmp_path / "limiter.txt", VDD))["switching_charge_fc"] * 1e-15
     print(f"charge above the mean {charge * 1e15:.1f} fC a period, hand value 640 fC")
     assert charge == pytest.approx(640e-15, rel=0.02)

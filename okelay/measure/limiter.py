@@ -13,19 +13,19 @@ COLUMNS = ("v(xdut.lop_d)", "v(xdut.lon_d)", "i(vdd)")
 
 
 def figures(path, vdd):
-    values = duty.measure(path, vdd, columns=COLUMNS)
+    time, vectors = duty.read_wrdata(path, COLUMNS)
+    values = duty.measure_vectors(time, vectors, vdd, columns=COLUMNS, where=str(path))
     yield "duty_pct", values["duty_lop_pct"]
     yield "duty_pct", values["duty_lon_pct"]
     yield from values.items()
-    yield "switching_charge_fc", switching_charge(path, vdd) * 1e15
+    yield "switching_charge_fc", switching_charge(time, vectors, vdd) * 1e15
 
 
-def switching_charge(path, vdd, period=duty.PERIOD):
+def switching_charge(time, vectors, vdd, period=duty.PERIOD):
     """Charge drawn above the mean supply current in one LO period, over LOP's whole periods.
 
     The decoupling on VDD must supply it between two edges."""
-    time, vectors = duty.read_wrdata(path, COLUMNS)
-    lop = duty.duty_cycle(time, vectors[COLUMNS[0]], vdd / 2.0, period, name=f"{path}: {COLUMNS[0]}")
+    lop = duty.duty_cycle(time, vectors[COLUMNS[0]], vdd / 2.0, period, name=COLUMNS[0])
     drawn = duty.SUPPLY_SIGN * vectors[COLUMNS[2]]
     mean = duty.mean_over(time, drawn, lop.start, lop.stop)
     excess = duty.mean_over(time, np.clip(drawn - mean, 0.0, None), lop.start, lop.stop)

@@ -82,7 +82,7 @@ def _contact_margin(kind, width, length):
 
 SPARSE_PITCH = 10000  # largest contact step; LU.d and LU.d1 allow 6 um of tie beyond a contact
 SPARSE_END = 400      # first contact from a strip's end
-STRIP_INSET = (160, 90)   # Metal1 inside the Activ, as the kit's tap PCells draw it
+STRIP_INSET = (160, 90)   # Metal1 inside the Activ in x and y, as the kit's tap PCells draw it
 
 
 def tap_strip(cell, box, kind, net, pitch=SPARSE_PITCH):
@@ -105,9 +105,8 @@ def tap_strip(cell, box, kind, net, pitch=SPARSE_PITCH):
         cell.rect("Substrate", box, net)
     else:
         cell.rect("NWell", ((x0 - 240, y0 - 240), (x1 + 240, y1 + 240)), net)
-    across, along = (STRIP_INSET[1], STRIP_INSET[0]) if x1 - x0 >= y1 - y0 else STRIP_INSET
-    cell.rect("Metal1", ((x0 + along, y0 + across), (x1 - along, y1 - across))
-              if x1 - x0 >= y1 - y0 else ((x0 + across, y0 + along), (x1 - across, y1 - along)), net)
+    inset_x, inset_y = STRIP_INSET
+    cell.rect("Metal1", ((x0 + inset_x, y0 + inset_y), (x1 - inset_x, y1 - inset_y)), net)
 
     # Space the contacts evenly between the end margins, never farther apart than the pitch
     count = -(-(length - 2 * SPARSE_END - contact) // pitch) + 1
