@@ -591,8 +591,9 @@ and the repairs answer.
      - medium
      - A trial loop brought a quarter-width output PMOS from 42.9 % to
        50.00 %, and its 12 ns filter settled inside the bench's window.
-     - The second limiter has no loop. Its rest state is set by a latch and
-       a stack that conducts only while both phases sit near mid-rail.
+     - The second limiter has no loop. A latch holds its rest state, and a
+       stack that conducts while both phases sit near mid-rail tilts the
+       latch.
      - ``tests/faults/output_pmos.patch``, in layout and netlist alike, with
        its ``[[fault]]`` entry against ``spec:lo_duty_cycle`` in both forms:
        ``LOP_D`` at 40.36 % at tt, 35.17 % at ss_hot and 43.62 % at ff_cold

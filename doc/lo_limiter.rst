@@ -13,9 +13,10 @@ Three resistively loaded NMOS pairs of 0.13 um amplify the sine. Each hands it
 on to the next through a cap_cmim coupling, so that no stage passes its DC
 offset on, and the last couples into a self-biased CMOS inverter in each
 phase. A decision, a pre-driver and a driver inverter follow in each phase. A
-latch between the two decision nodes holds the phases apart, and a small
-series stack pulls one decision low while both phases rest at mid-rail, which
-sets a static state with the LO absent.
+latch between the two decision nodes holds the phases apart. With the LO
+absent, it holds them on opposite rails once a transient has left its
+balanced point. A small series stack, which conducts while both phases sit
+near mid-rail, tilts the latch toward a low ``dp``.
 
 .. list-table::
    :header-rows: 1
@@ -116,14 +117,22 @@ A rest state that the circuit sets
 
 With the LO absent, every stage of an AC-coupled chain rests at its own bias
 point. The self-biased inverters rest at their threshold, both decision
-inverters at theirs, and the latch between them has a balanced state. The
-operating point can land there, and a transient started from it then leaves
-only through the solver's residue, which can take longer than the 20 ns before
-the window. The rest stack removes that state. While both self-biased outputs
-sit near mid-rail, its two devices conduct and pull ``dp`` low, so the latch
-has no balanced state to settle in and holds the decisions on opposite rails.
-While the LO runs, ``ap`` and ``an`` are complementary and the stack conducts
-only while both pass mid-rail at a crossing.
+inverters at theirs, and the latch between them has a balanced state. An
+operating point of the block taken with the LO absent lands in that state at
+most corners and samples. Both drives then sit high, so all four switches of
+the quad conduct, and the pre-drivers sit between the rails. Note this before
+you use such an operating point, for example as the static switch state of a
+``.noise`` run or for a static supply current, because you get all four
+switches on and not one pair.
+
+The balanced state is unstable. A transient started from it leaves it before
+the ``lo_absent`` window opens at 20 ns, and the drives then rest on opposite
+rails. The rest stack tilts the latch but does not remove that state. While
+both self-biased outputs sit near mid-rail, its two devices conduct and pull
+``dp`` toward VSS, but they are small against the decision and latch
+inverters, so they move the balanced point only a little. While the LO runs,
+``ap`` and ``an`` are complementary and the stack conducts only while both
+pass mid-rail at a crossing.
 
 That brief current is a tilt that acts while the LO runs. The sizing module
 estimates it at 0.16 % of duty per phase, from the stack's current against

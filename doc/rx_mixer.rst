@@ -186,14 +186,13 @@ and ``conversion_piece`` at tt, ss_hot and ff_cold. It ran each piece in
 31 s to 34 s against 111 s to 128 s for the default solver in the same set of
 runs. The two sets ran at different times while other simulations loaded
 the machine, so their ratio of about 3.5 is only a rough figure. KLU gave the
-same duty cycle within 0.0016 point
-and the same supply current within 0.0002 mA in all 13 limiter runs, and the
-same IF swings to six digits in the pieces. In ``lo_absent`` at tt, however, it
-settled the rest state on the other rails (``LOP_D`` at 1.186 V instead of
-0.011 V), 1.19 % from the rails instead of 0.94 %. Both states meet the
-rows, because the latch decides which phase rests high and the stack only
-removes the balanced state, but the figures are not the same, so KLU is not
-adopted and no time in section CI of the README counts on it.
+same duty cycle within 0.0016 point and the same supply current within
+0.0002 mA in all 13 limiter runs, and the same IF swings to six digits in the
+pieces. In ``lo_absent`` at tt, however, it settled the rest state on the
+other rails (``LOP_D`` at 1.186 V instead of 0.011 V), 1.19 % from the rails
+instead of 0.94 %. Both states meet the rows, because the latch decides which
+phase rests high, but the figures are not the same, so KLU is not adopted and
+no time in section CI of the README counts on it.
 
 Block against its cells
 -----------------------

@@ -212,8 +212,7 @@ def device_lines(params=DEFAULT):
     lines += _inverter_lines("LP", params.latch, "dp", "dn")
     lines += _inverter_lines("LN", params.latch, "dn", "dp")
 
-    # Pull one decision low while both phases rest at mid-rail, so that the
-    # latch has no balanced state to settle in
+    # Tilt the latch toward a low dp while both phases sit near mid-rail
     lines.append(params.rest.line("XNR1", "dp", "ap", "xr", "VSS", "sg13_lv_nmos"))
     lines.append(params.rest.line("XNR2", "xr", "an", "VSS", "VSS", "sg13_lv_nmos"))
 
