@@ -122,8 +122,7 @@ operating point of the block taken with the LO absent lands in that state at
 most corners and samples. Both drives then sit high, so all four switches of
 the quad conduct, and the pre-drivers sit between the rails. Note this before
 you use such an operating point, for example as the static switch state of a
-``.noise`` run or for a static supply current, because you get all four
-switches on and not one pair.
+``.noise`` run or for a static supply current.
 
 The balanced state is unstable. A transient started from it leaves it before
 the ``lo_absent`` window opens at 20 ns, and the drives then rest on opposite
